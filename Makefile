@@ -1,0 +1,28 @@
+# bulk-jitter-trng
+
+PYTHON ?= python3
+CONFIG := signoff/trng.toml
+
+.PHONY: all setup test run signoff clean
+all: rtl
+
+include rtl/rtl.mk
+
+# Install the Python packages that the benches and tests import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# Run the unit tests
+test: setup rtl
+	$(PYTHON) -m pytest -q tests
+
+# Run the whole circuit at typical with the default settings
+run: setup rtl
+	signoff sim $(CONFIG) system_d10 --corner tt
+
+# Sign off every configuration
+signoff: setup rtl
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config ;; esac; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,95 @@
+Comparator in the jitter oscillator loop
+
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include cells/trng_josc.spice
+
+* Supply with on-chip decoupling
+vsup vsup 0 {vdd}
+rsup vsup vdda 5
+xdec0 vdda 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xdec1 vdda 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* Enable at 100 ns
+venb enb 0 pwl(0 {vdd} 100n {vdd} 100.5n 0)
+xinven enb 0 0 vdda vdda en sky130_fd_sc_hd__inv_2
+
+* Reference current, wide-swing cascoded PMOS mirror
+iref0 rg 0 1u
+icas0 vcas 0 1u
+xmrc vcas vcas vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr1 ra rg vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmr2 rg vcas ra vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmr3 rb rg vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmr4 iref vcas rb vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmr5 rc rg vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmr6 irefcopy vcas rc vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Bias and oscillator core, trim at mid code 1000
+xbias vdda 0 en iref vbn vbp vbnc vbpc trng_bias
+vtrimb3 trimb3 0 0
+vtrimb2 trimb2 0 {vdd}
+vtrimb1 trimb1 0 {vdd}
+vtrimb0 trimb0 0 {vdd}
+xinvt3 trimb3 0 0 vdda vdda trim3 sky130_fd_sc_hd__inv_2
+xinvt2 trimb2 0 0 vdda vdda trim2 sky130_fd_sc_hd__inv_2
+xinvt1 trimb1 0 0 vdda vdda trim1 sky130_fd_sc_hd__inv_2
+xinvt0 trimb0 0 0 vdda vdda trim0 sky130_fd_sc_hd__inv_2
+xjosc vdda 0 en trim3 trim2 trim1 trim0 vbn vbp vbnc vbpc ck_slow trng_josc
+
+* Slow clock load
+xff ck_slow 0 0 0 vdda vdda ffq sky130_fd_sc_hd__dfxtp_1
+cck ck_slow 0 5f
+
+* Comparator replica for its supply current
+* It copies both inputs of the loop comparator and has a bias cell of its own,
+* so it loads neither the loop nor vbp.
+ecopyp copyp 0 xjosc.ramp 0 1
+ecopyn copyn 0 xjosc.vth 0 1
+vmcomp vdda vcomp 0
+xbiascopy vdda 0 en irefcopy vbncopy vbpcopy vbnccopy vbpccopy trng_bias
+xcompcopy vcomp 0 en vbpcopy vbpccopy copyp copyn outcopy trng_comp
+ccopy outcopy 0 10f
+xlcopy1p lc1 outcopy vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlcopy1n lc1 outcopy 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlcopy2p lc2 outcopy vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xlcopy2n lc2 outcopy 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+.csparam vdd={vdd}
+
+.control
+tran 0.1n 2.2u 0 0.2n
+
+* Find five periods well after start-up
+meas tran tstart when v(ck_slow)={vdd/2} rise=1 from=1.1u > /dev/null
+meas tran tstop when v(ck_slow)={vdd/2} rise=6 from=1.1u > /dev/null
+let period_ns = (tstop - tstart)/5*1e9
+echo "period_ns = $&period_ns"
+
+* Measure delay at the upper threshold
+meas tran tcrossu when v(xjosc.ramp)=v(xjosc.vth) rise=1 from=$&tstart > /dev/null
+meas tran tcmpu when v(xjosc.cmp)={vdd/2} rise=1 from=$&tcrossu > /dev/null
+let t_du_ns = (tcmpu - tcrossu)*1e9
+echo "t_du_ns = $&t_du_ns"
+
+* Measure delay at the lower threshold
+meas tran tcrossl when v(xjosc.ramp)=v(xjosc.vth) fall=1 from=$&tcmpu > /dev/null
+meas tran tcmpl when v(xjosc.cmp)={vdd/2} fall=1 from=$&tcrossl > /dev/null
+let t_dl_ns = (tcmpl - tcrossl)*1e9
+echo "t_dl_ns = $&t_dl_ns"
+
+* Find the ramp peak after the upper crossing and the tail voltage there
+meas tran rpeak max v(xjosc.ramp) from=$&tcrossu to=$&tcrossl > /dev/null
+let rnear = rpeak - 1e-4
+meas tran tpeak when v(xjosc.ramp)=$&rnear rise=1 from=$&tcrossu > /dev/null
+let vsd = v(vdda) - v(xjosc.xcomp.tail1)
+meas tran vsdpeak find vsd at=$&tpeak > /dev/null
+let vsd_tail_mv = vsdpeak*1e3
+echo "vsd_tail_mv = $&vsd_tail_mv"
+
+* Average comparator power over the five periods
+meas tran icomp avg i(vmcomp) from=$&tstart to=$&tstop > /dev/null
+let comp_uw = icomp*vdd*1e6
+echo "comp_uw = $&comp_uw"
+.endc
+
+.end

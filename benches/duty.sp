@@ -1,0 +1,61 @@
+Ring duty seen by the sampler
+
+* supplies
+vsup vsup 0 {vdd}
+rsup vsup vdda 2
+xcdeca vdda 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+vsupr vsupr 0 {vddr}
+rsupr vsupr vddr 2
+xcdecr1 vddr 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdecr2 vddr 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+vring vddr vddr_ring 0
+vhalf half 0 {vddr/2}
+
+* enable, high from 5 ns
+.param ten=5n
+ven enb 0 pwl(0 {vdd} {ten} {vdd} {ten+0.2n} 0)
+xen enb 0 0 vdda vdda en sky130_fd_sc_hd__inv_2
+
+* ring and sampler
+xring vddr_ring 0 en ring trng_ring
+cwire ring 0 2f
+xsample clk ring 0 0 vddr vddr q sky130_fd_sc_hd__dfxtp_1
+
+* slow clock, parked low until the sweep
+.param tclk=4n tclk0=20n tedge=0.3n
+vclk clkin 0 pulse(0 {vdd} {tclk0} {tedge} {tedge} {tclk/2-tedge} {tclk})
+xclk clkin 0 0 vdda vdda clk sky130_fd_sc_hd__clkbuf_2
+
+.control
+save en ring clk q half vddr_ring vring#branch
+set wr_singlescale
+set wr_vecnames
+
+* estimate the ring period, clock parked
+alterparam tclk0=1u
+tran 5p 40n
+let high = v(ring) gt v(half)
+let last = length(high) - 1
+let before = last - 1
+let now = time[1,$&last]
+let then = time[0,$&before]
+let vnow = v(ring)[1,$&last] - v(half)[1,$&last]
+let vthen = v(ring)[0,$&before] - v(half)[0,$&before]
+let rises = high[1,$&last] * (1 - high[0,$&before]) * (now gt 10n)
+let cross = now - vnow*(now - then)/(vnow - vthen + 1 - rises)
+let count = mean(rises) * length(rises)
+let tfirst = vecmin(cross + (1 - rises))
+let tlast = vecmax(cross * rises)
+let ring_period = (tlast - tfirst)/(count - 1)
+
+* sweep the clock phase in steps of 1/240 ring period, a fifth more than one period
+let period = 2*ring_period + ring_period/240
+let tstop = 20n + 290*period
+alterparam tclk0=20n
+alterparam tclk=$&period
+reset
+tran 5p $&tstop
+wrdata duty.txt v(en) v(ring) v(clk) v(q) i(vring) v(vddr_ring)
+.endc
+
+.end

@@ -1,0 +1,105 @@
+White jitter estimate from .noise at both trip points
+
+.param trim3=0 trim2=1 trim1=1 trim0=1 t_en=50n
+
+* closed loop: period, ramp slopes and comparator delays at the real slope
+.include benches/common/supplies.inc
+.include benches/common/iref.inc
+.include benches/common/core.inc
+vhalf half 0 {vdd/2}
+
+* comparator held at a trip point for .noise: a slow feedback loop through
+* 1 GOhm and 1 uF sets the ramp input to the trip point at DC, vramp in series
+* is the noise input, and vhyst holds the threshold switch. The pump is left
+* out, so its current noise on C1 is not credited.
+* The supply of this copy is ideal: held at its trip point, the comparator's
+* output stages draw crowbar current, which through a supply resistance would
+* feed back into the bias and the thresholds as no running circuit does.
+vnsup NVDDA 0 {vdd}
+xndrven VDIG_LOW 0 0 VDIG VDIG NEN sky130_fd_sc_hd__inv_2
+vnlow VDIG_LOW 0 0
+inrefin nrg 0 1u
+xnmrd nrg nrg VDIG VDIG sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnmro NIREF nrg VDIG VDIG sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnbias NVDDA 0 NEN NIREF nvbn nvbp nvbnc nvbpc trng_bias
+xnthresh NVDDA 0 nvbp nvbpc nhyst TRIM3 TRIM2 TRIM1 TRIM0 nvth trng_thresh
+xncomp NVDDA 0 NEN nvbp nvbpc nramp nvth ncmp trng_comp
+vhyst nhyst 0 0
+vramp nramp nfilt dc 0 ac 1
+rfb ncmpb nfilt 1g
+cfilt nfilt 0 1u
+icth 0 nvth dc 0 ac 0
+cwnvth nvth 0 3f
+xnload ncmp 0 0 NVDDA NVDDA ncmpb sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+set filetype=ascii
+
+* closed loop
+save v(CK_SLOW) v(half) v(xjosc.ramp) v(xjosc.vth) v(xjosc.cmp)
+tran 0.1n 1.2u
+meas tran tu0 when v(CK_SLOW)=v(half) rise=2
+meas tran tu1 when v(CK_SLOW)=v(half) rise=4
+let loop_period_ns = 1e9*(tu1 - tu0)/2
+echo "loop_period_ns = $&loop_period_ns"
+meas tran tcu when v(xjosc.ramp)=v(xjosc.vth) rise=1 td=$&tu0
+meas tran tou when v(xjosc.cmp)=v(half) rise=1 td=$&tcu
+meas tran tcl when v(xjosc.ramp)=v(xjosc.vth) fall=1 td=$&tou
+meas tran tol when v(xjosc.cmp)=v(half) fall=1 td=$&tcl
+let t_du_ns = 1e9*(tou - tcu)
+let t_dl_ns = 1e9*(tol - tcl)
+echo "loop_t_du_ns = $&t_du_ns"
+echo "loop_t_dl_ns = $&t_dl_ns"
+meas tran vtop max v(xjosc.ramp) from=$&tu0 to=$&tu1
+meas tran vbottom min v(xjosc.ramp) from=$&tu0 to=$&tu1
+let vlow = vbottom + 0.25*(vtop - vbottom)
+let vhigh = vbottom + 0.75*(vtop - vbottom)
+meas tran tlu when v(xjosc.ramp)=$&vlow rise=1 td=$&tol
+meas tran thu when v(xjosc.ramp)=$&vhigh rise=1 td=$&tlu
+meas tran thd when v(xjosc.ramp)=$&vhigh fall=1 td=$&thu
+meas tran tld when v(xjosc.ramp)=$&vlow fall=1 td=$&thd
+let slope_up_v_per_us = 1e-6*(vhigh - vlow)/(thu - tlu)
+let slope_down_v_per_us = 1e-6*(vhigh - vlow)/(tld - thd)
+echo "slope_up_v_per_us = $&slope_up_v_per_us"
+echo "slope_down_v_per_us = $&slope_down_v_per_us"
+destroy all
+save all
+
+* upper trip point, SW3 open
+alter vhyst dc = 0
+op
+let trip_upper_v = v(nramp)
+echo "trip_upper_v = $&trip_upper_v"
+let balance_upper_mv = 1e3*(v(xncomp.d2) - v(xncomp.d1))
+echo "balance_upper_mv = $&balance_upper_mv"
+let hyst_high = 2*v(half)
+set hyst_high = "$&hyst_high"
+noise v(xncomp.d2,xncomp.d1) vramp dec 20 10 20G 1
+setplot noise1
+write noise_upper.raw all
+alter @vramp[acmag] = 0
+alter @icth[acmag] = 1
+ac lin 1 1G 1G
+let cth_upper_ff = 1e15/(2*pi*1e9*vm(nvth))
+echo "cth_upper_ff = $&cth_upper_ff"
+alter @icth[acmag] = 0
+alter @vramp[acmag] = 1
+
+* lower trip point, SW3 closed
+alter vhyst dc = $hyst_high
+op
+let trip_lower_v = v(nramp)
+echo "trip_lower_v = $&trip_lower_v"
+let balance_lower_mv = 1e3*(v(xncomp.d2) - v(xncomp.d1))
+echo "balance_lower_mv = $&balance_lower_mv"
+noise v(xncomp.d2,xncomp.d1) vramp dec 20 10 20G 1
+setplot noise3
+write noise_lower.raw all
+alter @vramp[acmag] = 0
+alter @icth[acmag] = 1
+ac lin 1 1G 1G
+let cth_lower_ff = 1e15/(2*pi*1e9*vm(nvth))
+echo "cth_lower_ff = $&cth_lower_ff"
+.endc
+.end

@@ -1,0 +1,199 @@
+"""Captured ring duty"""
+
+import numpy as np
+import pytest
+
+from trng import duty
+
+SUPPLY = 1.8
+STEP = 5e-12
+
+
+def ramp(time, edges, rise, start_high=False):
+    """Logic wave that toggles at each edge with linear transitions."""
+    level = np.full_like(time, SUPPLY if start_high else 0.0)
+    high = start_high
+    for edge in edges:
+        target = 0.0 if high else SUPPLY
+        inside = np.clip((time - edge) / rise, 0.0, 1.0)
+        level = np.where(time >= edge, level + (target - level) * inside, level)
+        high = not high
+    return level
+
+
+def make_waves(period=1e-9, high=0.45, setup_rise=45e-12, setup_fall=90e-12,
+               edges=249, current=60e-6, idle=20e-9):
+    """Ring, sweep clock and an ideal sampler with its own setup per D edge."""
+    start = 6e-9
+    clock_period = 2 * period + period / 240
+    clock_start = 20e-9
+    stop = clock_start + (edges + 1) * clock_period
+    time = np.arange(0.0, stop, STEP)
+
+    # enable and ring
+    enable = ramp(time, [5e-9], 0.1e-9)
+    count = int((stop - start) / period) + 2
+    rises = start + period * np.arange(count)
+    falls = rises + high * period
+    ring_edges = np.concatenate([[start - 0.5 * period], np.sort(np.concatenate([rises, falls]))])
+    ring = ramp(time, ring_edges, 20e-12, start_high=True)
+
+    # sweep clock
+    clock_rises = clock_start + clock_period * np.arange(edges)
+    clock_edges = np.sort(np.concatenate([clock_rises, clock_rises + clock_period / 2]))
+    clock = ramp(time, clock_edges, 50e-12)
+
+    # sampler: D must lead the clock by its own setup for each edge
+    since = np.mod(clock_rises + 15e-12 - start, period)
+    captured = (since >= setup_rise) & (since < high * period + setup_fall)
+    q_edges = []
+    state = False
+    for edge, bit in zip(clock_rises, captured):
+        if bit != state:
+            q_edges.append(edge + 0.3e-9)
+            state = bit
+    q = ramp(time, q_edges, 30e-12)
+
+    supply_current = np.where(time < 5.5e-9, idle, current * (1 + 0.3 * np.sin(2 * np.pi * time / period)))
+    return {
+        "time": time,
+        "v(en)": enable,
+        "v(ring)": ring,
+        "v(clk)": clock,
+        "v(q)": q,
+        "i(vring)": supply_current,
+        "v(vddr_ring)": np.full_like(time, SUPPLY),
+    }
+
+
+def write_waves(folder, waves, header=None):
+    path = folder / "duty.txt"
+    names = header or " ".join(duty.COLUMNS)
+    data = np.column_stack([waves[name] for name in duty.COLUMNS])
+    np.savetxt(path, data, header=names, comments=" ", fmt="%.10e")
+    return path
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        name, sep, number = line.partition(" = ")
+        if sep:
+            values[name] = float(number)
+    return values
+
+
+def run_main(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = duty.main()
+    return code, capsys.readouterr()
+
+
+@pytest.fixture(scope="module")
+def skewed_waves():
+    print("building the skewed sampler waves")
+    return make_waves()
+
+
+def test_skewed_sampler_figures(tmp_path, monkeypatch, capsys, skewed_waves):
+    write_waves(tmp_path, skewed_waves)
+    code, output = run_main(tmp_path, monkeypatch, capsys)
+    assert code == 0, output.err
+    values = figures(output.out)
+    # 45 % high, falling D kept 45 ps longer: 49.5 %, swapped edges give 40.5 %
+    assert values["duty_pct"] == pytest.approx(49.5, abs=0.45)
+    assert values["tr_ps"] == pytest.approx(1000.0, abs=0.5)
+    assert values["p_ring_uw"] == pytest.approx(108.0, rel=0.01)
+    assert values["idd_off_na"] == pytest.approx(20.0, rel=0.01)
+
+
+def test_short_duty_and_equal_setup():
+    waves = make_waves(period=1.5e-9, high=0.3, setup_rise=60e-12, setup_fall=60e-12)
+    phases, bits = duty.sample_phases(waves["time"], waves["v(ring)"], waves["v(clk)"],
+                                      waves["v(q)"], SUPPLY)
+    assert len(phases) == 248
+    assert duty.captured_duty(phases, bits) == pytest.approx(0.30, abs=0.0045)
+
+
+def test_uneven_sweep():
+    phases = np.concatenate([np.arange(0.0, 1.0, 1 / 150), np.arange(0.003, 1.0, 1 / 70)])
+    bits = (phases >= 0.2) & (phases < 0.7)
+    assert duty.captured_duty(phases, bits) == pytest.approx(0.5, abs=0.01)
+
+
+def test_window_across_phase_zero():
+    phases = np.arange(0.0, 1.0, 1 / 200)
+    bits = (phases >= 0.8) | (phases < 0.1)
+    assert duty.captured_duty(phases, bits) == pytest.approx(0.3, abs=0.006)
+    assert duty.captured_duty(phases, ~bits) == pytest.approx(0.7, abs=0.006)
+
+
+def test_sweep_with_a_gap():
+    phases = np.concatenate([np.arange(0.0, 0.4, 0.005), np.arange(0.5, 1.0, 0.005)])
+    with pytest.raises(duty.DutyError, match="gap"):
+        duty.captured_duty(phases, phases < 0.5)
+
+
+def test_too_few_phases():
+    phases = np.arange(0.0, 1.0, 1 / 50)
+    with pytest.raises(duty.DutyError, match="at least"):
+        duty.captured_duty(phases, phases < 0.5)
+
+
+def test_missing_file(tmp_path, monkeypatch, capsys):
+    code, output = run_main(tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert "duty.txt" in output.err
+    assert "duty_pct" not in output.out
+
+
+def test_missing_folder_variable(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert duty.main() != 0
+
+
+def test_wrong_columns(tmp_path, skewed_waves):
+    path = write_waves(tmp_path, skewed_waves, header="time v(ring) v(en) v(clk) v(q) i(vring) v(vddr_ring)")
+    with pytest.raises(duty.DutyError, match="columns"):
+        duty.read_waves(path)
+
+
+def test_garbled_number(tmp_path, monkeypatch, capsys, skewed_waves):
+    path = write_waves(tmp_path, skewed_waves)
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    code, output = run_main(tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert "unreadable" in output.err
+
+
+def test_truncated_run(tmp_path, monkeypatch, capsys, skewed_waves):
+    short = {name: wave[: len(wave) // 3] for name, wave in skewed_waves.items()}
+    write_waves(tmp_path, short)
+    code, output = run_main(tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert "duty_pct" not in output.out
+
+
+def test_time_going_back(tmp_path, skewed_waves):
+    waves = dict(skewed_waves)
+    waves["time"] = skewed_waves["time"].copy()
+    waves["time"][1000] = waves["time"][998]
+    path = write_waves(tmp_path, waves)
+    with pytest.raises(duty.DutyError, match="time"):
+        duty.read_waves(path)
+
+
+def test_unsettled_q(skewed_waves):
+    q = np.full_like(skewed_waves["v(q)"], 0.5 * SUPPLY)
+    with pytest.raises(duty.DutyError, match="logic level"):
+        duty.sample_phases(skewed_waves["time"], skewed_waves["v(ring)"],
+                           skewed_waves["v(clk)"], q, SUPPLY)
+
+
+def test_stopped_ring(skewed_waves):
+    waves = dict(skewed_waves)
+    waves["v(ring)"] = np.full_like(skewed_waves["v(ring)"], SUPPLY)
+    with pytest.raises(duty.DutyError, match="RING"):
+        duty.ring_figures(waves)

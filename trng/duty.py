@@ -1,0 +1,158 @@
+"""Captured ring duty"""
+
+import os
+import sys
+
+import numpy as np
+
+COLUMNS = ("time", "v(en)", "v(ring)", "v(clk)", "v(q)", "i(vring)", "v(vddr_ring)")
+MIN_PHASES = 100
+MAX_GAP = 0.02
+LOGIC_LOW = 0.2
+LOGIC_HIGH = 0.8
+SETTLING_PERIODS = 4
+
+
+class DutyError(Exception):
+    pass
+
+
+def read_waves(path):
+    with open(path) as handle:
+        header = handle.readline().split()
+        if tuple(header) != COLUMNS:
+            raise DutyError(f"{path}: expected columns {' '.join(COLUMNS)}, found {' '.join(header)}")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise DutyError(f"{path}: unreadable data ({error})") from error
+    if data.shape[0] < 2 or data.shape[1] != len(COLUMNS):
+        raise DutyError(f"{path}: expected {len(COLUMNS)} columns and several rows")
+    if not np.all(np.isfinite(data)):
+        raise DutyError(f"{path}: values that are not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise DutyError(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+
+
+def crossings(time, wave, level, rising=True):
+    if not rising:
+        wave, level = -wave, -level
+    above = wave >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def midlevel(wave, name):
+    low, high = np.min(wave), np.max(wave)
+    if high - low <= 0:
+        raise DutyError(f"{name} never switches")
+    return 0.5 * (low + high)
+
+
+def average(time, wave, start, stop):
+    if not start < stop:
+        raise DutyError("an empty averaging window")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, wave)
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points))
+    return area / (stop - start)
+
+
+def sample_phases(time, ring, clock, q, supply):
+    """Ring phase and captured bit at each clock edge but the last."""
+    ring_edges = crossings(time, ring, midlevel(ring, "RING"))
+    clock_edges = crossings(time, clock, midlevel(clock, "CLK"))
+    if len(clock_edges) < 2:
+        raise DutyError("fewer than two clock edges")
+
+    # read Q late in each clock period
+    spacing = np.diff(clock_edges)
+    bits = np.interp(clock_edges[1:] - 0.1 * spacing, time, q) / supply
+    unsettled = (bits > LOGIC_LOW) & (bits < LOGIC_HIGH)
+    if np.any(unsettled):
+        raise DutyError(f"Q is not at a logic level at {np.count_nonzero(unsettled)} samples")
+    bits = bits >= 0.5
+
+    # place each edge in its ring period
+    edges = clock_edges[:-1]
+    after = np.searchsorted(ring_edges, edges, side="right")
+    if np.any(after == 0) or np.any(after == len(ring_edges)):
+        raise DutyError("a clock edge lies outside the oscillating ring")
+    start = ring_edges[after - 1]
+    stop = ring_edges[after]
+    return (edges - start) / (stop - start), bits
+
+
+def captured_duty(phases, bits):
+    """Share of the ring period whose phases capture a one.
+
+    Each sample stands for half the gaps to its neighbours on the phase
+    circle, so an uneven sweep still gives the right share.
+    """
+    phases = np.asarray(phases, dtype=float)
+    bits = np.asarray(bits, dtype=bool)
+    if len(phases) != len(bits):
+        raise DutyError("phases and bits differ in length")
+    if len(phases) < MIN_PHASES:
+        raise DutyError(f"{len(phases)} phases, at least {MIN_PHASES} needed")
+    if np.any((phases < 0) | (phases >= 1)):
+        raise DutyError("a phase lies outside one ring period")
+
+    ordered = np.sort(phases)
+    order = np.argsort(phases)
+    gaps = np.diff(np.concatenate([ordered, ordered[:1] + 1.0]))
+    if np.max(gaps) > MAX_GAP:
+        raise DutyError(f"the sweep leaves a phase gap of {np.max(gaps):.3f} periods")
+    weights = 0.5 * (gaps + np.roll(gaps, 1))
+    return float(np.sum(weights[bits[order]]))
+
+
+def ring_figures(waves):
+    """Ring period, enabled power and disabled current."""
+    time = waves["time"]
+    current = waves["i(vring)"]
+    enable = crossings(time, waves["v(en)"], midlevel(waves["v(en)"], "EN"))
+    if len(enable) != 1:
+        raise DutyError(f"EN rises {len(enable)} times, once expected")
+    idle = average(time, current, 0.4 * enable[0], 0.9 * enable[0])
+
+    # whole ring periods once the ring has settled
+    edges = crossings(time, waves["v(ring)"], midlevel(waves["v(ring)"], "RING"))
+    edges = edges[edges > enable[0]][SETTLING_PERIODS:]
+    if len(edges) < 2:
+        raise DutyError("the ring does not oscillate after enable")
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    power = average(time, current * waves["v(vddr_ring)"], edges[0], edges[-1])
+    return period, power, idle
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("duty: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    path = os.path.join(folder, "duty.txt")
+    try:
+        print(f"duty: reading {path}")
+        waves = read_waves(path)
+        supply = np.mean(waves["v(vddr_ring)"])
+        phases, bits = sample_phases(waves["time"], waves["v(ring)"], waves["v(clk)"],
+                                     waves["v(q)"], supply)
+        print(f"duty: {len(phases)} clock phases, {np.count_nonzero(bits)} captured ones")
+        duty = captured_duty(phases, bits)
+        period, power, idle = ring_figures(waves)
+    except (OSError, DutyError) as error:
+        print(f"duty: {error}", file=sys.stderr)
+        return 1
+    print(f"duty_pct = {100 * duty:.2f}")
+    print(f"tr_ps = {period * 1e12:.1f}")
+    print(f"p_ring_uw = {power * 1e6:.1f}")
+    print(f"idd_off_na = {idle * 1e9:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

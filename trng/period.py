@@ -1,0 +1,88 @@
+"""Period at the 10 MHz setting
+
+The trim code is searched at 27 C and 1.8 V on the corner's process and mismatch
+sample, then the period is measured at that code at the corner's own supply and
+temperature. Run through signoff as a command bench.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from . import ngspice, trim
+
+TARGET_NS = 100.0
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+FIRST_EDGE, LAST_EDGE = 2, 5
+STOP_US = 1.5
+
+
+def deck(header, netlist, code, stages):
+    """A deck that enables the core at the given TRIM code and measures the period once for each (temp, vdd) stage."""
+    bits = " ".join(f"trim{bit}={(code >> bit) & 1}" for bit in range(4))
+    lines = [
+        "* period at one trim code",
+        f".include {header}",
+        f".include {netlist}",
+        ".include benches/common/supplies.inc",
+        ".include benches/common/iref.inc",
+        ".include benches/common/core.inc",
+        f".param t_en=50n {bits}",
+        f".temp {stages[0][0]}",
+        f".param vdd={stages[0][1]} vddr={stages[0][1]}",
+        ".control",
+        "save v(CK_SLOW)",
+    ]
+    for index, (temp, vdd) in enumerate(stages):
+        if index:
+            lines += [f"option temp={temp}", f"alterparam vdd={vdd}", f"alterparam vddr={vdd}", "reset"]
+        lines += [
+            f"tran 0.2n {STOP_US}u",
+            f"meas tran first{index} when v(CK_SLOW)={vdd / 2} rise={FIRST_EDGE}",
+            f"meas tran last{index} when v(CK_SLOW)={vdd / 2} rise={LAST_EDGE}",
+            f"let period{index} = 1e9*(last{index} - first{index})/{LAST_EDGE - FIRST_EDGE}",
+            f'echo "period{index}_ns = $&period{index}"',
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def periods(root, header, netlist, folder, code, stages):
+    text = ngspice.run(deck(header, netlist, code, stages), folder, f"code{code:02d}", root)
+    return ngspice.need(ngspice.measures(text), *(f"period{index}_ns" for index in range(len(stages))))
+
+
+def main():
+    root = Path.cwd()
+    header = ngspice.environment("SIGNOFF_HEADER")
+    netlist = ngspice.environment("SIGNOFF_NETLIST")
+    folder = Path(ngspice.environment("SIGNOFF_DIR"))
+    temp = float(ngspice.environment("SIGNOFF_TEMP"))
+    vdd = float(ngspice.environment("SIGNOFF_VDD"))
+    print(f"searching the trim code at {TRIM_TEMP:g} C, {TRIM_VDD:g} V on corner {os.environ.get('SIGNOFF_CORNER')}", flush=True)
+
+    def measure(code):
+        period = periods(root, header, netlist, folder, code, [(TRIM_TEMP, TRIM_VDD)])[0]
+        print(f"code {code:2d}: {period:.3f} ns", flush=True)
+        return period
+
+    code, seen = trim.nearest_code(measure, TARGET_NS)
+    print(f"code {code} is nearest {TARGET_NS:g} ns; measuring at {temp:g} C, {vdd:g} V", flush=True)
+
+    # Repeat the trim point in the same run, so the corner figure is proven to be the same sample
+    again, period = periods(root, header, netlist, folder, code, [(TRIM_TEMP, TRIM_VDD), (temp, vdd)])
+    if abs(again - seen[code]) > 1e-3 * seen[code]:
+        raise ngspice.SimulationError(f"code {code} gave {seen[code]:.3f} ns in the search and {again:.3f} ns again")
+    print(f"trim_code = {code}")
+    print(f"period_trim_ns = {seen[code]:.4f}")
+    print(f"period_ns = {period:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as error:
+        print(f"period: {error}", file=sys.stderr)
+        sys.exit(1)

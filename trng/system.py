@@ -1,0 +1,116 @@
+"""Figures of the whole-circuit benches"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import waves
+
+NAMES = ["v(en)", "v(ck_slow)", "v(raw)", "v(valid)", "v(bit)", "v(xtop.ring)"]
+TOGGLE_PERIODS = 128
+RATE_RELEASES = 8
+
+
+def edges(columns, vdd):
+    time = columns["time"]
+    rise = {name: waves.crossings(time, columns[name], vdd / 2) for name in NAMES[:2] + NAMES[3:]}
+    fall = {name: waves.crossings(time, columns[name], vdd / 2, rising=False) for name in NAMES[:2]}
+    return rise, fall
+
+
+def phase(columns, rise, start, stop):
+    """Mean slow period, mean ring period and the phase step between start and stop."""
+    slow = waves.between(rise["v(ck_slow)"], start, stop)
+    ring = waves.between(rise["v(xtop.ring)"], start, stop)
+    if slow.size < 3 or ring.size < 3:
+        raise ValueError("too few slow or ring edges to measure the phase step")
+    period = (slow[-1] - slow[0]) / (slow.size - 1)
+    ring_period = (ring[-1] - ring[0]) / (ring.size - 1)
+    return period, ring_period, waves.phase_step(period, ring_period)
+
+
+def wakes(columns, vdd):
+    """Start-up, first bit, second wake, the 20 ns drop and toggling."""
+    rise, fall = edges(columns, vdd)
+    enable, clock, valid = rise["v(en)"], rise["v(ck_slow)"], rise["v(valid)"]
+    if enable.size != 3 or fall["v(en)"].size != 2:
+        raise ValueError(f"expected three wakes, found {enable.size} rising and {fall['v(en)'].size} falling EN edges")
+    figures = {}
+
+    start = waves.first_after(clock, enable[0]) - enable[0]
+    first_bit = waves.first_after(valid, enable[0]) - enable[0]
+    if enable[0] + first_bit > fall["v(en)"][0]:
+        raise ValueError("wake 1 ended before its first released bit")
+    figures["t_osc_start_ns"] = start * 1e9
+    figures["t_first_bit_us"] = first_bit * 1e6
+
+    # Compare the first edge of a wake after a disable mid-ramp
+    again = waves.first_after(clock, enable[1]) - enable[1]
+    figures["t_osc_start2_ns"] = again * 1e9
+    figures["wake2_shift_ns"] = abs(again - start) * 1e9
+
+    # Count the edges from the re-enable after 20 ns to the first release
+    released = waves.first_after(valid, enable[2])
+    figures["release_edges"] = waves.between(clock, enable[2], released + 1e-12).size
+
+    # Sample RAW on falling edges, where it has settled, over 128 periods
+    samples = waves.between(fall["v(ck_slow)"], released, np.inf)[: TOGGLE_PERIODS + 1]
+    if samples.size < TOGGLE_PERIODS + 1:
+        raise ValueError(f"only {samples.size} falling edges after the first release of wake 3")
+    bits = waves.sample(columns["time"], columns["v(raw)"], samples) > vdd / 2
+    figures["transitions"] = waves.transitions(bits)
+    period, ring_period, step = phase(columns, rise, samples[0], samples[-1])
+    figures["period_ns"] = period * 1e9
+    figures["ring_period_ps"] = ring_period * 1e12
+    figures["eps"] = step
+    return figures, bits
+
+
+def rate(columns, vdd):
+    """Released bit rate from the first releases after enable."""
+    rise, _ = edges(columns, vdd)
+    enable, valid = rise["v(en)"], rise["v(valid)"]
+    if enable.size != 1:
+        raise ValueError(f"expected one wake, found {enable.size} rising EN edges")
+    released = waves.between(valid, enable[0], np.inf)[:RATE_RELEASES]
+    if released.size < RATE_RELEASES:
+        raise ValueError(f"only {released.size} releases after enable")
+    figures = {
+        "t_first_bit_us": (released[0] - enable[0]) * 1e6,
+        "rate_mbps": (RATE_RELEASES - 1) / (released[-1] - released[0]) * 1e-6,
+    }
+    period, ring_period, step = phase(columns, rise, released[0], released[-1])
+    figures["period_ns"] = period * 1e9
+    figures["ring_period_ps"] = ring_period * 1e12
+    figures["eps"] = step
+    bits = waves.sample(columns["time"], columns["v(bit)"], released + 1e-9) > vdd / 2
+    return figures, bits
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("kind", choices=["wakes", "rate"])
+    parser.add_argument("--file", default="system.txt")
+    arguments = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        raise ValueError("SIGNOFF_VDD is not set")
+    columns = waves.load(folder / arguments.file, NAMES)
+    print(f"read {columns['time'].size} points of {arguments.file}", flush=True)
+    figures, bits = (wakes if arguments.kind == "wakes" else rate)(columns, vdd)
+    label = "raw bits sampled" if arguments.kind == "wakes" else "released bits"
+    print(f"{label}: {''.join('1' if bit else '0' for bit in bits)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as error:
+        print(f"system: {error}", file=sys.stderr)
+        sys.exit(1)
