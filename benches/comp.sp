@@ -59,26 +59,23 @@ xlcopy2n lc2 outcopy 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 .control
 tran 0.1n 2.2u 0 0.2n
 
-* Find five periods well after start-up
-meas tran tstart when v(ck_slow)={vdd/2} rise=1 from=1.1u > /dev/null
-meas tran tstop when v(ck_slow)={vdd/2} rise=6 from=1.1u > /dev/null
+* Mark five periods well after start-up on the ramp peaks
+meas tran rtop max v(xjosc.ramp) from=1.2u to=1.35u > /dev/null
+let rmark = rtop - 0.03
+meas tran tstart when v(xjosc.ramp)=$&rmark rise=1 from=1.2u > /dev/null
+meas tran tstop when v(xjosc.ramp)=$&rmark rise=6 from=1.2u > /dev/null
 let period_ns = (tstop - tstart)/5*1e9
 echo "period_ns = $&period_ns"
 
-* Measure delay at the upper threshold
+* Measure the delay at the upper threshold
 meas tran tcrossu when v(xjosc.ramp)=v(xjosc.vth) rise=1 from=$&tstart > /dev/null
 meas tran tcmpu when v(xjosc.cmp)={vdd/2} rise=1 from=$&tcrossu > /dev/null
 let t_du_ns = (tcmpu - tcrossu)*1e9
 echo "t_du_ns = $&t_du_ns"
 
-* Measure delay at the lower threshold
-meas tran tcrossl when v(xjosc.ramp)=v(xjosc.vth) fall=1 from=$&tcmpu > /dev/null
-meas tran tcmpl when v(xjosc.cmp)={vdd/2} fall=1 from=$&tcrossl > /dev/null
-let t_dl_ns = (tcmpl - tcrossl)*1e9
-echo "t_dl_ns = $&t_dl_ns"
-
-* Find the ramp peak after the upper crossing and the tail voltage there
-meas tran rpeak max v(xjosc.ramp) from=$&tcrossu to=$&tcrossl > /dev/null
+* Read the tail voltage at the ramp peak
+let tlate = tcrossu + 20e-9
+meas tran rpeak max v(xjosc.ramp) from=$&tcrossu to=$&tlate > /dev/null
 let rnear = rpeak - 1e-4
 meas tran tpeak when v(xjosc.ramp)=$&rnear rise=1 from=$&tcrossu > /dev/null
 let vsd = v(vdda) - v(xjosc.xcomp.tail1)
@@ -86,7 +83,13 @@ meas tran vsdpeak find vsd at=$&tpeak > /dev/null
 let vsd_tail_mv = vsdpeak*1e3
 echo "vsd_tail_mv = $&vsd_tail_mv"
 
-* Average comparator power over the five periods
+* Measure the delay at the lower threshold
+meas tran tcrossl when v(xjosc.ramp)=v(xjosc.vth) fall=1 from=$&tpeak > /dev/null
+meas tran tcmpl when v(xjosc.cmp)={vdd/2} fall=1 from=$&tcrossl > /dev/null
+let t_dl_ns = (tcmpl - tcrossl)*1e9
+echo "t_dl_ns = $&t_dl_ns"
+
+* Average the replica power over the five periods
 meas tran icomp avg i(vmcomp) from=$&tstart to=$&tstop > /dev/null
 let comp_uw = icomp*vdd*1e6
 echo "comp_uw = $&comp_uw"

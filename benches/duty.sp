@@ -1,6 +1,6 @@
 Ring duty seen by the sampler
 
-* supplies
+* feed the supplies through series resistance and MIM decoupling
 vsup vsup 0 {vdd}
 rsup vsup vdda 2
 xcdeca vdda 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -8,31 +8,34 @@ vsupr vsupr 0 {vddr}
 rsupr vsupr vddr 2
 xcdecr1 vddr 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdecr2 vddr 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-vring vddr vddr_ring 0
-vhalf half 0 {vddr/2}
 
-* enable, high from 5 ns
+* measure the ring current alone
+vring vddr vddr_ring 0
+
+* raise EN at 5 ns
 .param ten=5n
 ven enb 0 pwl(0 {vdd} {ten} {vdd} {ten+0.2n} 0)
 xen enb 0 0 vdda vdda en sky130_fd_sc_hd__inv_2
 
-* ring and sampler
+* load RING with the sampler and an estimated wire
 xring vddr_ring 0 en ring trng_ring
 cwire ring 0 2f
 xsample clk ring 0 0 vddr vddr q sky130_fd_sc_hd__dfxtp_1
 
-* slow clock, parked low until the sweep
-.param tclk=4n tclk0=20n tedge=0.3n
+* drive CLK through a kit buffer, parked low until the sweep
+.param tclk=4n tclk0=1u tedge=0.3n
 vclk clkin 0 pulse(0 {vdd} {tclk0} {tedge} {tedge} {tclk/2-tedge} {tclk})
 xclk clkin 0 0 vdda vdda clk sky130_fd_sc_hd__clkbuf_2
+
+* set the crossing level for the period estimate
+vhalf half 0 {vddr/2}
 
 .control
 save en ring clk q half vddr_ring vring#branch
 set wr_singlescale
 set wr_vecnames
 
-* estimate the ring period, clock parked
-alterparam tclk0=1u
+* estimate the ring period from interpolated rising crossings
 tran 5p 40n
 let high = v(ring) gt v(half)
 let last = length(high) - 1
@@ -48,7 +51,11 @@ let tfirst = vecmin(cross + (1 - rises))
 let tlast = vecmax(cross * rises)
 let ring_period = (tlast - tfirst)/(count - 1)
 
-* sweep the clock phase in steps of 1/240 ring period, a fifth more than one period
+* sweep the clock phase across the ring period
+* CLK runs at two ring periods plus 1/240 of one, far faster than CK_SLOW, to
+* keep the transient short. The 290 edges span about 1.2 ring periods because
+* an error of 0.1 ps in the estimate moves the span by several percent. The
+* 5 ps step matches the 4 to 7 ps phase step.
 let period = 2*ring_period + ring_period/240
 let tstop = 20n + 290*period
 alterparam tclk0=20n

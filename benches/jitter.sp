@@ -43,24 +43,32 @@ meas tran tu0 when v(CK_SLOW)=v(half) rise=2
 meas tran tu1 when v(CK_SLOW)=v(half) rise=4
 let loop_period_ns = 1e9*(tu1 - tu0)/2
 echo "loop_period_ns = $&loop_period_ns"
-meas tran tcu when v(xjosc.ramp)=v(xjosc.vth) rise=1 td=$&tu0
-meas tran tou when v(xjosc.cmp)=v(half) rise=1 td=$&tcu
-meas tran tcl when v(xjosc.ramp)=v(xjosc.vth) fall=1 td=$&tou
-meas tran tol when v(xjosc.cmp)=v(half) fall=1 td=$&tcl
+* Anchor on the comparator's edges and take vth just before each, because
+* vth moves as SW3 switches and the ramp can touch it again after a crossing.
+meas tran tou when v(xjosc.cmp)=v(half) rise=1 td=$&tu0
+let tbefore = tou - 5n
+meas tran vhigh find v(xjosc.vth) at=$&tbefore
+let tsearch = tou - 30n
+meas tran tcu when v(xjosc.ramp)=$&vhigh rise=1 td=$&tsearch
+meas tran tol when v(xjosc.cmp)=v(half) fall=1 td=$&tou
+let tbefore = tol - 5n
+meas tran vlow find v(xjosc.vth) at=$&tbefore
+let tsearch = tol - 30n
+meas tran tcl when v(xjosc.ramp)=$&vlow fall=1 td=$&tsearch
 let t_du_ns = 1e9*(tou - tcu)
 let t_dl_ns = 1e9*(tol - tcl)
 echo "loop_t_du_ns = $&t_du_ns"
 echo "loop_t_dl_ns = $&t_dl_ns"
 meas tran vtop max v(xjosc.ramp) from=$&tu0 to=$&tu1
 meas tran vbottom min v(xjosc.ramp) from=$&tu0 to=$&tu1
-let vlow = vbottom + 0.25*(vtop - vbottom)
-let vhigh = vbottom + 0.75*(vtop - vbottom)
-meas tran tlu when v(xjosc.ramp)=$&vlow rise=1 td=$&tol
-meas tran thu when v(xjosc.ramp)=$&vhigh rise=1 td=$&tlu
-meas tran thd when v(xjosc.ramp)=$&vhigh fall=1 td=$&thu
-meas tran tld when v(xjosc.ramp)=$&vlow fall=1 td=$&thd
-let slope_up_v_per_us = 1e-6*(vhigh - vlow)/(thu - tlu)
-let slope_down_v_per_us = 1e-6*(vhigh - vlow)/(tld - thd)
+let vquarter = vbottom + 0.25*(vtop - vbottom)
+let vthreequarter = vbottom + 0.75*(vtop - vbottom)
+meas tran tlu when v(xjosc.ramp)=$&vquarter rise=1 td=$&tol
+meas tran thu when v(xjosc.ramp)=$&vthreequarter rise=1 td=$&tlu
+meas tran thd when v(xjosc.ramp)=$&vthreequarter fall=1 td=$&thu
+meas tran tld when v(xjosc.ramp)=$&vquarter fall=1 td=$&thd
+let slope_up_v_per_us = 1e-6*(vthreequarter - vquarter)/(thu - tlu)
+let slope_down_v_per_us = 1e-6*(vthreequarter - vquarter)/(tld - thd)
 echo "slope_up_v_per_us = $&slope_up_v_per_us"
 echo "slope_down_v_per_us = $&slope_down_v_per_us"
 destroy all
@@ -71,17 +79,17 @@ alter vhyst dc = 0
 op
 let trip_upper_v = v(nramp)
 echo "trip_upper_v = $&trip_upper_v"
-let balance_upper_mv = 1e3*(v(xncomp.d2) - v(xncomp.d1))
+let balance_upper_mv = 1e3*(v(xncomp.e2) - v(xncomp.e1))
 echo "balance_upper_mv = $&balance_upper_mv"
 let hyst_high = 2*v(half)
 set hyst_high = "$&hyst_high"
-noise v(xncomp.d2,xncomp.d1) vramp dec 20 10 20G 1
+noise v(xncomp.e2,xncomp.e1) vramp dec 20 10 20G 1
 setplot noise1
 write noise_upper.raw all
 alter @vramp[acmag] = 0
 alter @icth[acmag] = 1
 ac lin 1 1G 1G
-let cth_upper_ff = 1e15/(2*pi*1e9*vm(nvth))
+let cth_upper_ff = 1e15*imag(1/v(nvth))/(2*pi*1e9)
 echo "cth_upper_ff = $&cth_upper_ff"
 alter @icth[acmag] = 0
 alter @vramp[acmag] = 1
@@ -91,15 +99,15 @@ alter vhyst dc = $hyst_high
 op
 let trip_lower_v = v(nramp)
 echo "trip_lower_v = $&trip_lower_v"
-let balance_lower_mv = 1e3*(v(xncomp.d2) - v(xncomp.d1))
+let balance_lower_mv = 1e3*(v(xncomp.e2) - v(xncomp.e1))
 echo "balance_lower_mv = $&balance_lower_mv"
-noise v(xncomp.d2,xncomp.d1) vramp dec 20 10 20G 1
+noise v(xncomp.e2,xncomp.e1) vramp dec 20 10 20G 1
 setplot noise3
 write noise_lower.raw all
 alter @vramp[acmag] = 0
 alter @icth[acmag] = 1
 ac lin 1 1G 1G
-let cth_lower_ff = 1e15/(2*pi*1e9*vm(nvth))
+let cth_lower_ff = 1e15*imag(1/v(nvth))/(2*pi*1e9)
 echo "cth_lower_ff = $&cth_lower_ff"
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Captured ring duty"""
+"""Captured duty tests"""
 
 import numpy as np
 import pytest
@@ -30,7 +30,7 @@ def make_waves(period=1e-9, high=0.45, setup_rise=45e-12, setup_fall=90e-12,
     stop = clock_start + (edges + 1) * clock_period
     time = np.arange(0.0, stop, STEP)
 
-    # enable and ring
+    # build enable and ring
     enable = ramp(time, [5e-9], 0.1e-9)
     count = int((stop - start) / period) + 2
     rises = start + period * np.arange(count)
@@ -38,12 +38,12 @@ def make_waves(period=1e-9, high=0.45, setup_rise=45e-12, setup_fall=90e-12,
     ring_edges = np.concatenate([[start - 0.5 * period], np.sort(np.concatenate([rises, falls]))])
     ring = ramp(time, ring_edges, 20e-12, start_high=True)
 
-    # sweep clock
+    # build the sweep clock
     clock_rises = clock_start + clock_period * np.arange(edges)
     clock_edges = np.sort(np.concatenate([clock_rises, clock_rises + clock_period / 2]))
     clock = ramp(time, clock_edges, 50e-12)
 
-    # sampler: D must lead the clock by its own setup for each edge
+    # sample with a setup of its own for each D edge
     since = np.mod(clock_rises + 15e-12 - start, period)
     captured = (since >= setup_rise) & (since < high * period + setup_fall)
     q_edges = []
@@ -100,7 +100,7 @@ def test_skewed_sampler_figures(tmp_path, monkeypatch, capsys, skewed_waves):
     code, output = run_main(tmp_path, monkeypatch, capsys)
     assert code == 0, output.err
     values = figures(output.out)
-    # 45 % high, falling D kept 45 ps longer: 49.5 %, swapped edges give 40.5 %
+    # A 45 % ring whose falling D needs 45 ps more setup reads 49.5 %, or 40.5 % with the edges swapped
     assert values["duty_pct"] == pytest.approx(49.5, abs=0.45)
     assert values["tr_ps"] == pytest.approx(1000.0, abs=0.5)
     assert values["p_ring_uw"] == pytest.approx(108.0, rel=0.01)

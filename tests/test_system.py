@@ -42,7 +42,7 @@ def scene(wakes, stop, decimation=1, pattern=lambda index: (index // 4) % 2):
 
 
 def test_three_wakes():
-    columns = scene([(50e-9, 3.3e-6, 400e-9), (3.8e-6, 4.6e-6, 410e-9), (4.62e-6, 20e-6, 200e-9)], 20e-6)
+    columns = scene([(50e-9, 15.8e-6, 400e-9), (16.3e-6, 17e-6, 410e-9), (17.02e-6, 20e-6, 200e-9)], 20e-6)
     figures, bits = system.wakes(columns, VDD)
     print(figures)
     assert figures["t_osc_start_ns"] == pytest.approx(400, abs=0.2)
@@ -57,13 +57,13 @@ def test_three_wakes():
 
 
 def test_a_missing_wake_fails():
-    columns = scene([(50e-9, 3.3e-6, 400e-9), (3.8e-6, 20e-6, 410e-9)], 20e-6)
+    columns = scene([(50e-9, 15.8e-6, 400e-9), (16.3e-6, 20e-6, 410e-9)], 20e-6)
     with pytest.raises(ValueError):
         system.wakes(columns, VDD)
 
 
 def test_too_short_a_run_fails():
-    columns = scene([(50e-9, 3.3e-6, 400e-9), (3.8e-6, 4.6e-6, 410e-9), (4.62e-6, 12e-6, 200e-9)], 12e-6)
+    columns = scene([(50e-9, 12e-6, 400e-9), (12.5e-6, 13e-6, 410e-9), (13.02e-6, 16e-6, 200e-9)], 16e-6)
     with pytest.raises(ValueError):
         system.wakes(columns, VDD)
 

@@ -119,7 +119,7 @@ def ring_figures(waves):
         raise DutyError(f"EN rises {len(enable)} times, once expected")
     idle = average(time, current, 0.4 * enable[0], 0.9 * enable[0])
 
-    # whole ring periods once the ring has settled
+    # average over whole ring periods once settled
     edges = crossings(time, waves["v(ring)"], midlevel(waves["v(ring)"], "RING"))
     edges = edges[edges > enable[0]][SETTLING_PERIODS:]
     if len(edges) < 2:

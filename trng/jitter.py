@@ -21,8 +21,11 @@ PART = re.compile(r"^onoise(?:\.m\.(?P<mos>.+)\.msky130_fd_pr__\w+\.(?P<mospart>
 CREDITED = re.compile(r"^(xnthresh|xncomp)\.")
 LOOP = ["loop_period_ns", "loop_t_du_ns", "loop_t_dl_ns", "slope_up_v_per_us", "slope_down_v_per_us",
         "cth_upper_ff", "cth_lower_ff"]
-# The resistors' own share may exceed kT/C by this much before the estimate is refused
-KTC_MARGIN = 1.05
+# The resistors cannot give a passive node more than kT/C. The I_S3 cascode
+# and the comparator input make this node slightly active (up to 32 % over in
+# power at the fast corner's lower trip point), so 50 % in power is allowed,
+# which still refuses a factor of 2.
+KTC_MARGIN = 1.5
 
 
 def spectra(path):

@@ -28,8 +28,12 @@ def run(deck, folder, name, root=None):
     """Write the deck, run ngspice in batch mode on one thread, and return what it printed."""
     folder = Path(folder)
     root = Path(root or Path.cwd()).resolve()
-    # Let the project's includes resolve from its root, as under signoff
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( $sourcepath '{root}' )\n")
+    # Start ngspice as signoff starts it for a deck, and let the project's
+    # includes resolve from its root. Without hsa behaviour the kit's mismatch
+    # parameters draw a far smaller spread.
+    (folder / ".spiceinit").write_text("\n".join([
+        "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa", "set num_threads=1",
+        f"setcs sourcepath = ( $sourcepath '{root}' )", ""]))
     path = folder / f"{name}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)

@@ -39,10 +39,8 @@ def deck(header, netlist, code, stages):
             lines += [f"option temp={temp}", f"alterparam vdd={vdd}", f"alterparam vddr={vdd}", "reset"]
         lines += [
             f"tran 0.2n {STOP_US}u",
-            f"meas tran first{index} when v(CK_SLOW)={vdd / 2} rise={FIRST_EDGE}",
-            f"meas tran last{index} when v(CK_SLOW)={vdd / 2} rise={LAST_EDGE}",
-            f"let period{index} = 1e9*(last{index} - first{index})/{LAST_EDGE - FIRST_EDGE}",
-            f'echo "period{index}_ns = $&period{index}"',
+            *(f"meas tran edge{index}_{edge} when v(CK_SLOW)={vdd / 2} rise={edge}" for edge in range(FIRST_EDGE, LAST_EDGE + 1)),
+            *(f'echo "stage{index}_edge{edge}_s = $&edge{index}_{edge}"' for edge in range(FIRST_EDGE, LAST_EDGE + 1)),
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
@@ -51,7 +49,20 @@ def deck(header, netlist, code, stages):
 
 def periods(root, header, netlist, folder, code, stages):
     text = ngspice.run(deck(header, netlist, code, stages), folder, f"code{code:02d}", root)
-    return ngspice.need(ngspice.measures(text), *(f"period{index}_ns" for index in range(len(stages))))
+    values = ngspice.measures(text)
+    return [mean_period([values.get(f"stage{index}_edge{edge}_s") for edge in range(FIRST_EDGE, LAST_EDGE + 1)])
+            for index in range(len(stages))]
+
+
+def mean_period(edges):
+    """Mean period in ns from successive rising edges in s, refusing uneven ones (a double edge)."""
+    if len(edges) < 3 or any(edge is None for edge in edges):
+        raise ngspice.SimulationError(f"CK_SLOW gave too few edges: {edges}")
+    intervals = [later - earlier for earlier, later in zip(edges, edges[1:])]
+    mean = sum(intervals) / len(intervals)
+    if mean <= 0 or max(abs(interval - mean) for interval in intervals) > 0.02 * mean:
+        raise ngspice.SimulationError(f"CK_SLOW edges are uneven: {[round(i * 1e9, 3) for i in intervals]} ns")
+    return mean * 1e9
 
 
 def main():

@@ -33,7 +33,7 @@ def phase(columns, rise, start, stop):
 
 
 def wakes(columns, vdd):
-    """Start-up, first bit, second wake, the 20 ns drop and toggling."""
+    """Start-up, first bit and toggling of wake 1, the first edge of wake 2, and the release after a 20 ns drop."""
     rise, fall = edges(columns, vdd)
     enable, clock, valid = rise["v(en)"], rise["v(ck_slow)"], rise["v(valid)"]
     if enable.size != 3 or fall["v(en)"].size != 2:
@@ -41,11 +41,20 @@ def wakes(columns, vdd):
     figures = {}
 
     start = waves.first_after(clock, enable[0]) - enable[0]
-    first_bit = waves.first_after(valid, enable[0]) - enable[0]
-    if enable[0] + first_bit > fall["v(en)"][0]:
-        raise ValueError("wake 1 ended before its first released bit")
+    released = waves.first_after(valid, enable[0])
     figures["t_osc_start_ns"] = start * 1e9
-    figures["t_first_bit_us"] = first_bit * 1e6
+    figures["t_first_bit_us"] = (released - enable[0]) * 1e6
+
+    # Sample RAW on falling edges, where it has settled, over 128 periods
+    samples = waves.between(fall["v(ck_slow)"], released, fall["v(en)"][0])[: TOGGLE_PERIODS + 1]
+    if samples.size < TOGGLE_PERIODS + 1:
+        raise ValueError(f"wake 1 holds only {samples.size} falling edges after its first release")
+    bits = waves.sample(columns["time"], columns["v(raw)"], samples) > vdd / 2
+    figures["transitions"] = waves.transitions(bits)
+    period, ring_period, step = phase(columns, rise, samples[0], samples[-1])
+    figures["period_ns"] = period * 1e9
+    figures["ring_period_ps"] = ring_period * 1e12
+    figures["eps"] = step
 
     # Compare the first edge of a wake after a disable mid-ramp
     again = waves.first_after(clock, enable[1]) - enable[1]
@@ -55,17 +64,6 @@ def wakes(columns, vdd):
     # Count the edges from the re-enable after 20 ns to the first release
     released = waves.first_after(valid, enable[2])
     figures["release_edges"] = waves.between(clock, enable[2], released + 1e-12).size
-
-    # Sample RAW on falling edges, where it has settled, over 128 periods
-    samples = waves.between(fall["v(ck_slow)"], released, np.inf)[: TOGGLE_PERIODS + 1]
-    if samples.size < TOGGLE_PERIODS + 1:
-        raise ValueError(f"only {samples.size} falling edges after the first release of wake 3")
-    bits = waves.sample(columns["time"], columns["v(raw)"], samples) > vdd / 2
-    figures["transitions"] = waves.transitions(bits)
-    period, ring_period, step = phase(columns, rise, samples[0], samples[-1])
-    figures["period_ns"] = period * 1e9
-    figures["ring_period_ps"] = ring_period * 1e12
-    figures["eps"] = step
     return figures, bits
 
 

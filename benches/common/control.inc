@@ -1,14 +1,14 @@
 * Controller pins on the bench
 
 xdrvrst rst_nn 0 0 VDIG VDIG RST_N sky130_fd_sc_hd__inv_2
-xdrvd3 dec3_n 0 0 VDIG VDIG DEC3 sky130_fd_sc_hd__inv_2
-xdrvd2 dec2_n 0 0 VDIG VDIG DEC2 sky130_fd_sc_hd__inv_2
-xdrvd1 dec1_n 0 0 VDIG VDIG DEC1 sky130_fd_sc_hd__inv_2
-xdrvd0 dec0_n 0 0 VDIG VDIG DEC0 sky130_fd_sc_hd__inv_2
 vrst_nn rst_nn 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
-vdec3_n dec3_n 0 {vdd*(1 - dec3)}
-vdec2_n dec2_n 0 {vdd*(1 - dec2)}
-vdec1_n dec1_n 0 {vdd*(1 - dec1)}
-vdec0_n dec0_n 0 {vdd*(1 - dec0)}
+rtiedec3hi DEC3 PIN_HI {dec3 > 0.5 ? 1 : 1e12}
+rtiedec3lo DEC3 PIN_LO {dec3 > 0.5 ? 1e12 : 1}
+rtiedec2hi DEC2 PIN_HI {dec2 > 0.5 ? 1 : 1e12}
+rtiedec2lo DEC2 PIN_LO {dec2 > 0.5 ? 1e12 : 1}
+rtiedec1hi DEC1 PIN_HI {dec1 > 0.5 ? 1 : 1e12}
+rtiedec1lo DEC1 PIN_LO {dec1 > 0.5 ? 1e12 : 1}
+rtiedec0hi DEC0 PIN_HI {dec0 > 0.5 ? 1 : 1e12}
+rtiedec0lo DEC0 PIN_LO {dec0 > 0.5 ? 1e12 : 1}
 
 .include benches/common/ctrl.inc

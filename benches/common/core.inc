@@ -2,17 +2,18 @@
 
 .include cells/trng_josc.spice
 
-* EN, TRIM from kit inverters, so the pins see real edges
+* EN and TRIM from kit inverters, so the pins see real edges and impedance
 ven_n en_n 0 pwl(0 {vdd} {t_en} {vdd} {t_en + 0.1n} 0)
 xdrven en_n 0 0 VDIG VDIG EN sky130_fd_sc_hd__inv_2
-vtrim3_n trim3_n 0 {vdd*(1 - trim3)}
-vtrim2_n trim2_n 0 {vdd*(1 - trim2)}
-vtrim1_n trim1_n 0 {vdd*(1 - trim1)}
-vtrim0_n trim0_n 0 {vdd*(1 - trim0)}
-xdrvt3 trim3_n 0 0 VDIG VDIG TRIM3 sky130_fd_sc_hd__inv_2
-xdrvt2 trim2_n 0 0 VDIG VDIG TRIM2 sky130_fd_sc_hd__inv_2
-xdrvt1 trim1_n 0 0 VDIG VDIG TRIM1 sky130_fd_sc_hd__inv_2
-xdrvt0 trim0_n 0 0 VDIG VDIG TRIM0 sky130_fd_sc_hd__inv_2
+.include benches/common/pins.inc
+rtietrim3hi TRIM3 PIN_HI {trim3 > 0.5 ? 1 : 1e12}
+rtietrim3lo TRIM3 PIN_LO {trim3 > 0.5 ? 1e12 : 1}
+rtietrim2hi TRIM2 PIN_HI {trim2 > 0.5 ? 1 : 1e12}
+rtietrim2lo TRIM2 PIN_LO {trim2 > 0.5 ? 1e12 : 1}
+rtietrim1hi TRIM1 PIN_HI {trim1 > 0.5 ? 1 : 1e12}
+rtietrim1lo TRIM1 PIN_LO {trim1 > 0.5 ? 1e12 : 1}
+rtietrim0hi TRIM0 PIN_HI {trim0 > 0.5 ? 1 : 1e12}
+rtietrim0lo TRIM0 PIN_LO {trim0 > 0.5 ? 1e12 : 1}
 
 * bias and core
 xbias VDDA 0 EN IREF vbn vbp vbnc vbpc trng_bias

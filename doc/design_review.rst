@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had only the specification
+and the plan, and each finding was worked through with a concrete failing case.
+A second reading of the plan added cases C1 to C5. The table keeps each case,
+its severity, the fix and the test or run that covers it now. A row whose part
+is not built yet names the part and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 27 25
+
+   * - Row
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - The kit flip-flop captures a rising D 40 to 55 ps before CLK and a
+       falling D 75 to 110 ps before it, so a ring of exactly 50 % duty is
+       seen as d = 0.54 to 0.61 and H_min(10) cannot reach 0.9.
+     - The ring's output buffer is skewed to centre the duty that the sampler
+       sees, and d is measured by a phase sweep of ring and sampler.
+     - ``duty`` bench and its row ``duty`` at every corner.
+   * - R2
+     - high
+     - A white floor taken over the wrong bandwidth gives anything from
+       115 ps to 1.8 ns for the same node.
+     - sigma_T = 2 sigma_d / s with the half-period weighting, the decision
+       window of the comparator (noise bandwidth 1/(2 t_d)), flicker parts
+       removed device by device, and the threshold resistors' share held
+       below kT/C_th.
+     - ``tests/test_noise.py``, ``tests/test_jitter.py`` and the ``jitter``
+       bench.
+   * - R3
+     - high
+     - With the run count cleared by EN, wakes of a few bits never reach the
+       cutoff of 24 and ALARM never rises.
+     - The run count and ALARM persist across wakes and clear only on RST_N.
+     - Not built yet: the repetition-count test (ALARM is driven low).
+   * - R4
+     - medium
+     - Without its own reset the ramp floats while disabled, and the next wake
+       starts from where the last one stopped.
+     - trng_pump holds the ramp at VSSA while EN is low.
+     - ``system`` bench, second wake after a disable mid-ramp
+       (``wake2_shift_ns``).
+   * - R5
+     - medium
+     - A 20 ns drop of EN leaves the core running, so CK_SLOW can rise just as
+       the controller's reset is released.
+     - The release of EN passes through two CK_SLOW flip-flops.
+     - ``tests/test_ctrl.py`` (EN glitch at an edge) and the ``system``
+       bench (``release_edges`` after a 20 ns drop).
+   * - R6
+     - medium
+     - Supply ramping with EN already high leaves the counters at random
+       values, so a bit can be released at every power-up.
+     - RST_N clears every register, whatever EN does.
+     - ``tests/test_ctrl.py`` (reset with EN high from time zero).
+   * - R7
+     - medium
+     - A pfet_01v8 input pair with a cascoded tail leaves the tail in triode
+       at the highest threshold at 1.62 V.
+     - pfet_01v8_lvt input pair on a single tail device, and a threshold
+       window of 0.30 V to 0.55 V.
+     - ``comp`` bench (``vsd_tail_mv`` at the slow corner).
+   * - R8
+     - medium
+     - The ring's rate spreads 2.2 to 1 over the corners, which with 150 ps of
+       jitter leaves H_min(10) at 0.74 at the slow corner.
+     - T_r budget 0.65 ns to 1.9 ns, a jitter target of 300 ps, and T_r taken
+       per corner.
+     - ``duty`` bench (``tr_ps``). The model rows are not built yet.
+   * - R9
+     - medium
+     - A threshold node of 540 kOhm settles with tau near 13 ns, so the ramp
+       arrives before vth has settled and the period is 3 % short.
+     - I_S3 = 4 uA into 95 kOhm and 25 kOhm, so tau stays under 8 ns.
+     - ``thresh`` bench (``tau_ns``, ``swing_cross_mv``).
+   * - R10
+     - medium
+     - A noiseless transient moves the sampled phase by a fixed step, so runs
+       of equal bits can be long enough to fail the toggling row.
+     - Toggling counts RAW over 128 periods and the rate uses the first 8
+       releases, both printing the phase step.
+     - ``system`` and ``system_d10`` benches (``eps``).
+   * - R11
+     - medium
+     - A comparator tail mirrored straight from vbp puts 0.5 pF on it, which
+       slews for most of the start-up budget.
+     - The comparator has a bias leg of its own.
+     - ``startup`` row at every corner.
+   * - R12
+     - low
+     - DEC changing on a release edge can load a decimation of 1 for one
+       sample.
+     - DEC is taken while the controller is held in reset.
+     - ``tests/test_ctrl.py`` (DEC changed during a wake).
+   * - R13
+     - low
+     - Long whole-circuit transients, or a deck that forces a 1 ps step, take
+       CI well past its time.
+     - No deck forces a step below what the ring needs, and whole-circuit
+       transients stay near 100 us in all.
+     - CI wall time, printed by ``.ci/run`` and recorded in the README.
+   * - C1
+     - high
+     - Slow transistors with MIM capacitance 11 % low raise the ramp slope by
+       a quarter and can pull H_min(10) to 0.81.
+     - The model must run slow transistors with low capacitance.
+     - Not built yet: the model. Jitter at that crossing is recorded in
+       the design notes.
+   * - C2
+     - medium
+     - The user drops EN right after taking the last bit, CK_SLOW stops, and
+       a VALID left high delivers the old bit again at the next wake.
+     - VALID and BIT are cleared asynchronously while EN is low.
+     - ``tests/test_ctrl.py`` (EN dropped while VALID is high, then a new
+       wake).
+   * - C3
+     - medium
+     - The captured duty has about 8 ps of margin at the slow corner and is
+       never checked with mismatch or at skewed corners.
+     - The duty sweep was run at sf and fs and with mismatch.
+     - ``duty`` bench with mismatch; sf and fs runs recorded in
+       the design notes.
+   * - C4
+     - medium
+     - A late controller clock can take RAW while the sampler is still
+       resolving.
+     - RAW is taken first by one flip-flop on the falling edge of CK_SLOW.
+     - ``tests/test_ctrl.py`` (RAW changing right after a rising edge).
+   * - C5
+     - medium
+     - EN falling on a release edge cuts the CK_SLOW pulse short and can leave
+       a partly updated run count.
+     - The fall of EN is to be synchronised, and the core disabled only after
+       the repetition state is frozen on a whole CK_SLOW cycle.
+     - Not built yet: the repetition-count test.

@@ -1,0 +1,32 @@
+"""Period from CK_SLOW edges"""
+
+import pytest
+
+from trng.ngspice import SimulationError
+from trng.period import deck, mean_period
+
+
+def test_mean_period_of_even_edges():
+    assert mean_period([1e-6, 1.1e-6, 1.2e-6, 1.3e-6]) == pytest.approx(100.0)
+    assert mean_period([0.5e-6, 0.55e-6, 0.6e-6]) == pytest.approx(50.0)
+
+
+def test_a_double_edge_is_refused():
+    with pytest.raises(SimulationError):
+        mean_period([1e-6, 1.1e-6, 1.1017e-6, 1.2e-6])
+
+
+def test_missing_or_backward_edges_are_refused():
+    with pytest.raises(SimulationError):
+        mean_period([1e-6, None, 1.2e-6, 1.3e-6])
+    with pytest.raises(SimulationError):
+        mean_period([1e-6, 1.1e-6])
+    with pytest.raises(SimulationError):
+        mean_period([1.3e-6, 1.2e-6, 1.1e-6])
+
+
+def test_deck_sets_the_trim_bits_and_stages():
+    text = deck("h.spice", "n.spice", 0b0110, [(27.0, 1.8), (0.0, 1.62)])
+    assert ".param t_en=50n trim0=0 trim1=1 trim2=1 trim3=0" in text
+    assert "option temp=0.0" in text and "alterparam vdd=1.62" in text
+    assert text.index(".temp 27.0") < text.index("option temp=0.0")
