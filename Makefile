@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/trng.toml
 
-.PHONY: all setup test run signoff clean
+.PHONY: all setup test run signoff plots clean
 all: rtl
 
 include rtl/rtl.mk
@@ -26,3 +26,9 @@ signoff: setup rtl
 
 clean:
 	rm -rf build
+
+# Redraw the plot in the README from the thresh bench at typical
+plots: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim $(CONFIG) thresh --corner tt
+	$(PYTHON) doc/plot_core.py

@@ -16,7 +16,7 @@ vhalf half 0 {vdd/2}
 * output stages draw crowbar current, which through a supply resistance would
 * feed back into the bias and the thresholds as no running circuit does.
 vnsup NVDDA 0 {vdd}
-xndrven VDIG_LOW 0 0 VDIG VDIG NEN sky130_fd_sc_hd__inv_2
+xndrven VDIG_LOW 0 0 VDIG VDIG NEN sky130_fd_sc_hd__inv_1
 vnlow VDIG_LOW 0 0
 inrefin nrg 0 1u
 xnmrd nrg nrg VDIG VDIG sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,24 +1,25 @@
-Whole circuit, decimation 1, three wakes
+Whole circuit, decimation 1, one wake
 
 * TRIM at the code of the 10 MHz setting at typical (7, from the period search)
 .param trim3=0 trim2=1 trim1=1 trim0=1
 .param dec3=0 dec2=0 dec1=0 dec0=1
 
-* wake 1 from power-up for start-up, first bit and 128 periods, a disable
-* mid-ramp, wake 2 for its first edge, a 20 ns drop, and wake 3 to its first bit
-.param t_en1=50n t_off1=15.8u t_en2=16.3u t_off2=17u t_en3=17.02u
-ven_n en_n 0 pwl(0 {vdd} {t_en1} {vdd} {t_en1+0.1n} 0
-+ {t_off1} 0 {t_off1+0.1n} {vdd} {t_en2} {vdd} {t_en2+0.1n} 0
-+ {t_off2} 0 {t_off2+0.1n} {vdd} {t_en3} {vdd} {t_en3+0.1n} 0)
+* one wake from power-up, long enough for 128 periods after the first bit
+* The stop follows the supply, since the period is longest at the low one
+* (107 ns at slow, 100 ns at typical, 90 ns at fast).
+.param t_en1=50n
+.param t_stop={vdd < 1.7 ? 16.6u : (vdd > 1.9 ? 14u : 15.4u)}
+ven_n en_n 0 pwl(0 {vdd} {t_en1} {vdd} {t_en1+0.1n} 0)
 
 .include benches/common/whole.inc
 .include benches/common/control.inc
 .options klu
+.tran 0.1n {t_stop}
 
 .control
 set num_threads=1
 save v(EN) v(CK_SLOW) v(RAW) v(VALID) v(BIT) v(xtop.RING)
-tran 0.1n 20u
+run
 set wr_singlescale
 set wr_vecnames
 wrdata system.txt v(EN) v(CK_SLOW) v(RAW) v(VALID) v(BIT) v(xtop.RING)

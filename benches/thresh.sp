@@ -10,7 +10,7 @@ vhalf half 0 {vdd/2}
 
 .control
 set num_threads=1
-save v(CK_SLOW) v(half) v(xjosc.vth) v(xjosc.dir) v(xjosc.cmp)
+save v(CK_SLOW) v(half) v(xjosc.ramp) v(xjosc.vth) v(xjosc.dir) v(xjosc.cmp)
 tran 0.1n 1.2u
 
 * thresholds just before the comparator's edges, one period after start-up
@@ -30,5 +30,10 @@ let v63 = vlow + 0.632*(vhigh - vlow)
 meas tran t63 when v(xjosc.vth)=$&v63 rise=1 td=$&topen
 let tau_ns = 1e9*(t63 - topen)
 echo "tau_ns = $&tau_ns"
+
+* keep the waveforms for the plot in the README
+set wr_singlescale
+set wr_vecnames
+wrdata core.txt v(xjosc.ramp) v(xjosc.vth) v(CK_SLOW)
 .endc
 .end

@@ -6,14 +6,14 @@
 xmenp enb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmenn enb EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* local reference, 4 uA into nb
-* This is the device of every 4 uA source, and only its two gates load vbp and
-* vbpc, so the shared bias still wakes fast.
-xmrb rs vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmrc nb vbpc rs VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* local reference, 6 uA into nb
+* 1.5 times the 4 uA sources, for t_dU under 2.5 ns at the slow corner. Only
+* its two gates load vbp and vbpc, so the shared bias still wakes fast.
+xmrb rs vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmrc nb vbpc rs VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmnb nb nb VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* local PMOS reference pb, 4 uA
+* local PMOS reference pb, 6 uA
 xmnm pb nb VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpb pb pb VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -21,7 +21,7 @@ xmpb pb pb VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 xmoffn nb enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmoffp pb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* input pair, 20 uA tail
+* input pair, 30 uA tail
 * A single uncascoded tail keeps about 0.45 V across it at slow with the input at 0.58 V.
 xmt1 tail1 pb VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * about 6 fF on inn at the trip point
@@ -31,7 +31,7 @@ xmi2 d2 inn tail1 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd
 xrl1 d1 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=50
 xrl2 d2 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=50
 
-* second stage, 16 uA tail
+* second stage, 24 uA tail
 xmt2 tail2 pb VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmh1 e1 d2 tail2 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmh2 e2 d1 tail2 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -39,7 +39,7 @@ xmh2 e2 d1 tail2 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=
 xrl3 e1 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=80
 xrl4 e2 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=80
 
-* third stage, 12 uA tail into diode loads
+* third stage, 18 uA tail into diode loads
 xmt3 tail3 pb VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmq1 m1 e1 tail3 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmq2 m2 e2 tail3 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -57,6 +57,82 @@ showed a pole at 3 MHz and a resonance at 250 MHz that no running circuit has.
 The copy of the core used for the noise analysis now has an ideal supply, and
 vth shows its expected 45 MHz pole.
 
+Idle current of 189 nA at the fast corner
+----------------------------------------
+The first idle run at ff, 1.98 V, 70 C drew 189 nA from VDDA, against a limit
+of 200 nA. Minimum-length logic in the pump, the threshold trim decoders and
+the CK_SLOW buffer leaked through its off devices, with the pump at 21 nA and
+the threshold network at 62 nA. Those inverters are now 0.35 um long with hvt
+PMOS (the CK_SLOW buffer twice as wide to keep its edges), and the disabled
+current is 2.4 nA.
+
+Threshold voltages 19 % high after merging the mirrors
+------------------------------------------------------
+To cut the devices that every transient step evaluates, the 4 uA sources were
+first drawn as single W = 8 um devices. The NMOS sink that feeds the PMOS diode
+then copied 4.7 uA from the W = 2 um reference, and the thresholds at the slow
+corner rose to 0.53 V and 0.64 V, outside the 0.30 V to 0.55 V window. The NMOS
+side is again four repeated reference units, while each 4 uA PMOS source is one
+W = 8 um device, the width of the PMOS diode it copies 1:1.
+
+Crossing instants taken at a touch of vth
+-----------------------------------------
+The first threshold and jitter benches took the comparator delay from the next
+instant at which the ramp met vth. Just after the lower crossing the opening SW3
+pulls vth briefly back onto the ramp, so the delay read 47.8 ns and the settling
+time 0.08 ns. Both benches now anchor on the comparator's output edges and take
+vth 5 ns before each edge.
+
+Whole-circuit transient too slow for CI
+---------------------------------------
+The first system bench (24 us of circuit time) had not finished after 45 minutes
+at typical. The ring forces about 30 accepted and 14 rejected steps a
+nanosecond, and every step evaluates every device. The static TRIM and DEC pins
+now share two kit inverters, and the comparator's and the PMOS sources'
+repeated units were merged where no outside ratio depends on them, which took
+the cost from 110 s to 57 s a microsecond of circuit time. The run of 20 us
+still took 24 minutes at typical, and at the slow corner (107 ns) its first
+wake held only 125 periods after the first bit. The second and third wakes
+(the review's disable mid-ramp and 20 ns drop) now run in a bench of their own
+(``wakes``, 4.6 us), and the system bench runs one wake of 16.6 us.
+ngspice's device bypass would have saved another 30 %, but it moved the
+period by 1 % to 3 %, so it is not used.
+
+Comparator
+----------
+With diode loads the lvt pair ran in strong inversion with a gain near 1, 7 mV
+of offset and a 6.5 ns delay. Resistor loads (46 kOhm) fixed the gain, but a
+five-transistor second stage could not rise above its tail, so a second resistor
+loaded stage was added to lift the input of the later stages. A common-source
+stage after a mirror gave two slow nodes and delays of 3.4 ns and 3.8 ns, so the
+last stage is a push-pull node. Its mirrors at L = 0.15 um gave -7.4 mV of offset
+at the fast corner and were lengthened to 0.3 um. The output PMOS at L = 0.15 um
+leaked 46 nA at the fast corner with EN low and is now 0.2 um long.
+
+Ring and skew buffer
+--------------------
+A plain two-inverter output buffer gave a captured duty that followed the
+process skew (50.9 % at tt, 52.4 % at sf, 48.5 % at fs), because the flip-flop
+loses 10 ps on a falling D at fs and 62 ps at sf. The buffer now copies the
+flip-flop's own D path (input inverter, open pass gate, latch inverter), so its
+skew tracks the sampler's. An extra inverter in front of it shifted the duty by
+5 % and leaked 21 nA, and was removed. Single small hvt devices in the buffer
+gave a mismatch spread of 1.55 % (one sigma); four repeated units in the input
+inverter, two in the pass gate and latch, and ring PMOS widened to 1.3 um bring
+it to 0.67 %, at 153 uW for ring and buffer at tt. The sweep first stepped 120
+times a ring period, which left 0.4 % of step error, and with a fixed span it
+could fall short of one period; it now takes 240 steps a period over about 1.2
+periods and weights each sample by its phase gaps.
+
+Comparator too slow at the slow corner
+--------------------------------------
+In the first full sign-off run the comparator's upper delay at the slow corner
+was 2.57 ns, over its 2.5 ns row, partly because its offset there (+0.7 mV)
+must be crossed at 2 mV/ns first. Its local reference now takes 6 uA from a
+W = 12 um copy of the 4 uA source, which raises every stage current by half:
+t_dU at slow is 2.29 ns, and the comparator draws 152 uW at typical, a little
+over the plan's 150 uW share (the whole IP draws 342 uW).
+
 Bias noise credited as jitter
 -----------------------------
 The first estimate credited the white noise of the whole circuit, and 52 % of

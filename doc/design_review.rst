@@ -45,15 +45,15 @@ is not built yet names the part and stands in ``signoff/pending``.
      - Without its own reset the ramp floats while disabled, and the next wake
        starts from where the last one stopped.
      - trng_pump holds the ramp at VSSA while EN is low.
-     - ``system`` bench, second wake after a disable mid-ramp
-       (``wake2_shift_ns``).
+     - ``wakes`` bench, second wake after a disable mid-ramp (row
+       ``wake_repeat``).
    * - R5
      - medium
      - A 20 ns drop of EN leaves the core running, so CK_SLOW can rise just as
        the controller's reset is released.
      - The release of EN passes through two CK_SLOW flip-flops.
-     - ``tests/test_ctrl.py`` (EN glitch at an edge) and the ``system``
-       bench (``release_edges`` after a 20 ns drop).
+     - ``tests/test_ctrl.py`` (EN glitch at an edge) and the ``wakes``
+       bench (row ``release_after_drop``).
    * - R6
      - medium
      - Supply ramping with EN already high leaves the counters at random
@@ -111,8 +111,9 @@ is not built yet names the part and stands in ``signoff/pending``.
      - Slow transistors with MIM capacitance 11 % low raise the ramp slope by
        a quarter and can pull H_min(10) to 0.81.
      - The model must run slow transistors with low capacitance.
-     - Not built yet: the model. Jitter at that crossing is recorded in
-       the design notes.
+     - Not built yet: the model. The jitter bench at that crossing (ss,
+       1.62 V, 0 C, resistors high, MIM low) estimated 784 ps, against the
+       215 ps of the case.
    * - C2
      - medium
      - The user drops EN right after taking the last bit, CK_SLOW stops, and
@@ -124,9 +125,12 @@ is not built yet names the part and stands in ``signoff/pending``.
      - medium
      - The captured duty has about 8 ps of margin at the slow corner and is
        never checked with mismatch or at skewed corners.
-     - The duty sweep was run at sf and fs and with mismatch.
-     - ``duty`` bench with mismatch; sf and fs runs recorded in
-       the design notes.
+     - The ring's skew buffer copies the flip-flop's D path, so its skew
+       follows the sampler at every NMOS and PMOS corner. A duty trim is
+       not built.
+     - ``duty`` row at tt, slow and fast. Runs outside CI: 16 mismatch
+       samples at tt gave 48.59 % to 51.42 %, sf at 1.62 V and 0 C gave
+       52.09 % (open), fs at 1.98 V and 70 C gave 48.73 %.
    * - C4
      - medium
      - A late controller clock can take RAW while the sampler is still

@@ -41,14 +41,12 @@ def scene(wakes, stop, decimation=1, pattern=lambda index: (index // 4) % 2):
     }
 
 
-def test_three_wakes():
-    columns = scene([(50e-9, 15.8e-6, 400e-9), (16.3e-6, 17e-6, 410e-9), (17.02e-6, 20e-6, 200e-9)], 20e-6)
-    figures, bits = system.wakes(columns, VDD)
+def test_one_wake_toggling():
+    columns = scene([(50e-9, 16e-6, 400e-9)], 16e-6)
+    figures, bits = system.toggle(columns, VDD)
     print(figures)
     assert figures["t_osc_start_ns"] == pytest.approx(400, abs=0.2)
     assert figures["t_first_bit_us"] == pytest.approx(0.4 + 1.7, abs=1e-3)
-    assert figures["wake2_shift_ns"] == pytest.approx(10, abs=0.2)
-    assert figures["release_edges"] == 18
     assert figures["transitions"] == 32
     assert figures["period_ns"] == pytest.approx(100, abs=0.01)
     assert figures["ring_period_ps"] == pytest.approx(970, abs=1)
@@ -56,14 +54,29 @@ def test_three_wakes():
     assert bits.size == 129
 
 
-def test_a_missing_wake_fails():
-    columns = scene([(50e-9, 15.8e-6, 400e-9), (16.3e-6, 20e-6, 410e-9)], 20e-6)
+def test_runs_of_two_give_twice_the_transitions():
+    columns = scene([(50e-9, 16e-6, 400e-9)], 16e-6, pattern=lambda index: (index // 2) % 2)
+    assert system.toggle(columns, VDD)[0]["transitions"] == 64
+
+
+def test_too_short_a_wake_fails():
+    columns = scene([(50e-9, 14e-6, 400e-9)], 14e-6)
     with pytest.raises(ValueError):
-        system.wakes(columns, VDD)
+        system.toggle(columns, VDD)
 
 
-def test_too_short_a_run_fails():
-    columns = scene([(50e-9, 12e-6, 400e-9), (12.5e-6, 13e-6, 410e-9), (13.02e-6, 16e-6, 200e-9)], 16e-6)
+def test_three_wakes():
+    columns = scene([(50e-9, 0.7e-6, 400e-9), (1.0e-6, 1.5e-6, 410e-9), (1.52e-6, 4.4e-6, 200e-9)], 4.4e-6)
+    figures, _ = system.wakes(columns, VDD)
+    print(figures)
+    assert figures["t_osc_start1_ns"] == pytest.approx(400, abs=0.2)
+    assert figures["wake2_shift_ns"] == pytest.approx(10, abs=0.2)
+    assert figures["release_edges"] == 18
+    assert figures["t_first_bit3_us"] == pytest.approx(0.2 + 1.7, abs=1e-3)
+
+
+def test_a_missing_wake_fails():
+    columns = scene([(50e-9, 0.7e-6, 400e-9), (1.0e-6, 4.4e-6, 410e-9)], 4.4e-6)
     with pytest.raises(ValueError):
         system.wakes(columns, VDD)
 

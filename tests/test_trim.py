@@ -65,3 +65,18 @@ def test_a_falling_table_is_refused():
     measure, _ = table([130 - 4 * code for code in range(16)])
     with pytest.raises(ValueError):
         nearest_code(measure, 100.0)
+
+
+def test_a_bent_table_is_walked_to_the_nearest_code():
+    values = [70 + 0.25 * code ** 2 for code in range(16)]
+    measure, calls = table(values)
+    code, _ = nearest_code(measure, 100.0)
+    print("codes simulated:", calls)
+    assert code == min(range(16), key=lambda c: abs(values[c] - 100))
+
+
+def test_a_linear_table_takes_four_simulations():
+    values = [69 + 4.1 * code for code in range(16)]
+    measure, calls = table(values)
+    nearest_code(measure, 100.0)
+    assert len(calls) == 4

@@ -15,7 +15,7 @@ TARGET_NS = 100.0
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 FIRST_EDGE, LAST_EDGE = 2, 5
-STOP_US = 1.5
+STOP_US = 1.25
 
 
 def deck(header, netlist, code, stages):
@@ -83,7 +83,9 @@ def main():
     print(f"code {code} is nearest {TARGET_NS:g} ns; measuring at {temp:g} C, {vdd:g} V", flush=True)
 
     # Repeat the trim point in the same run, so the corner figure is proven to be the same sample
-    again, period = periods(root, header, netlist, folder, code, [(TRIM_TEMP, TRIM_VDD), (temp, vdd)])
+    stages = [(TRIM_TEMP, TRIM_VDD)] + ([(temp, vdd)] if (temp, vdd) != (TRIM_TEMP, TRIM_VDD) else [])
+    measured = periods(root, header, netlist, folder, code, stages)
+    again, period = measured[0], measured[-1]
     if abs(again - seen[code]) > 1e-3 * seen[code]:
         raise ngspice.SimulationError(f"code {code} gave {seen[code]:.3f} ns in the search and {again:.3f} ns again")
     print(f"trim_code = {code}")

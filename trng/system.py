@@ -32,39 +32,51 @@ def phase(columns, rise, start, stop):
     return period, ring_period, waves.phase_step(period, ring_period)
 
 
-def wakes(columns, vdd):
-    """Start-up, first bit and toggling of wake 1, the first edge of wake 2, and the release after a 20 ns drop."""
+def toggle(columns, vdd):
+    """Start-up, first bit and 128 periods of RAW after it, from one wake."""
     rise, fall = edges(columns, vdd)
     enable, clock, valid = rise["v(en)"], rise["v(ck_slow)"], rise["v(valid)"]
-    if enable.size != 3 or fall["v(en)"].size != 2:
-        raise ValueError(f"expected three wakes, found {enable.size} rising and {fall['v(en)'].size} falling EN edges")
-    figures = {}
-
-    start = waves.first_after(clock, enable[0]) - enable[0]
+    if enable.size != 1:
+        raise ValueError(f"expected one wake, found {enable.size} rising EN edges")
     released = waves.first_after(valid, enable[0])
-    figures["t_osc_start_ns"] = start * 1e9
-    figures["t_first_bit_us"] = (released - enable[0]) * 1e6
+    figures = {
+        "t_osc_start_ns": (waves.first_after(clock, enable[0]) - enable[0]) * 1e9,
+        "t_first_bit_us": (released - enable[0]) * 1e6,
+    }
 
     # Sample RAW on falling edges, where it has settled, over 128 periods
-    samples = waves.between(fall["v(ck_slow)"], released, fall["v(en)"][0])[: TOGGLE_PERIODS + 1]
+    samples = waves.between(fall["v(ck_slow)"], released, np.inf)[: TOGGLE_PERIODS + 1]
     if samples.size < TOGGLE_PERIODS + 1:
-        raise ValueError(f"wake 1 holds only {samples.size} falling edges after its first release")
+        raise ValueError(f"only {samples.size} falling edges after the first release")
     bits = waves.sample(columns["time"], columns["v(raw)"], samples) > vdd / 2
     figures["transitions"] = waves.transitions(bits)
     period, ring_period, step = phase(columns, rise, samples[0], samples[-1])
     figures["period_ns"] = period * 1e9
     figures["ring_period_ps"] = ring_period * 1e12
     figures["eps"] = step
-
-    # Compare the first edge of a wake after a disable mid-ramp
-    again = waves.first_after(clock, enable[1]) - enable[1]
-    figures["t_osc_start2_ns"] = again * 1e9
-    figures["wake2_shift_ns"] = abs(again - start) * 1e9
-
-    # Count the edges from the re-enable after 20 ns to the first release
-    released = waves.first_after(valid, enable[2])
-    figures["release_edges"] = waves.between(clock, enable[2], released + 1e-12).size
     return figures, bits
+
+
+def wakes(columns, vdd):
+    """A wake from power-up, a wake after a disable mid-ramp, and the release after a 20 ns drop."""
+    rise, fall = edges(columns, vdd)
+    enable, clock, valid = rise["v(en)"], rise["v(ck_slow)"], rise["v(valid)"]
+    if enable.size != 3 or fall["v(en)"].size != 2:
+        raise ValueError(f"expected three wakes, found {enable.size} rising and {fall['v(en)'].size} falling EN edges")
+    first = waves.first_after(clock, enable[0]) - enable[0]
+    again = waves.first_after(clock, enable[1]) - enable[1]
+    if enable[0] + first > fall["v(en)"][0] or enable[1] + again > fall["v(en)"][1]:
+        raise ValueError("a wake ended before its first CK_SLOW edge")
+    released = waves.first_after(valid, enable[2])
+    figures = {
+        "t_osc_start1_ns": first * 1e9,
+        "t_osc_start2_ns": again * 1e9,
+        "wake2_shift_ns": abs(again - first) * 1e9,
+        "release_edges": waves.between(clock, enable[2], released + 1e-12).size,
+        "t_first_bit3_us": (released - enable[2]) * 1e6,
+    }
+    levels = waves.sample(columns["time"], columns["v(bit)"], [released + 1e-9]) > vdd / 2
+    return figures, levels
 
 
 def rate(columns, vdd):
@@ -90,7 +102,7 @@ def rate(columns, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=["wakes", "rate"])
+    parser.add_argument("kind", choices=["toggle", "wakes", "rate"])
     parser.add_argument("--file", default="system.txt")
     arguments = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -99,8 +111,8 @@ def main(argv=None):
         raise ValueError("SIGNOFF_VDD is not set")
     columns = waves.load(folder / arguments.file, NAMES)
     print(f"read {columns['time'].size} points of {arguments.file}", flush=True)
-    figures, bits = (wakes if arguments.kind == "wakes" else rate)(columns, vdd)
-    label = "raw bits sampled" if arguments.kind == "wakes" else "released bits"
+    figures, bits = {"toggle": toggle, "wakes": wakes, "rate": rate}[arguments.kind](columns, vdd)
+    label = {"toggle": "raw bits sampled", "wakes": "first released bit of wake 3", "rate": "released bits"}[arguments.kind]
     print(f"{label}: {''.join('1' if bit else '0' for bit in bits)}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -6,9 +6,10 @@ import math
 def nearest_code(measure, target, codes=16):
     """The code whose measured value lies nearest the target, for a value that rises with the code.
 
-    measure(code) runs one simulation. The search bisects for the first code at or
-    above the target and then compares it with the code below, so it simulates
-    about log2(codes) + 2 times. Returns (code, {code: value}).
+    measure(code) runs one simulation. Both end codes are measured, the code
+    for the target is interpolated between them, and the search then steps
+    from there until two adjacent codes bracket the target, so a nearly linear
+    trim takes four simulations. Returns (code, {code: value}).
     """
     seen = {}
 
@@ -21,19 +22,26 @@ def nearest_code(measure, target, codes=16):
         return seen[code]
 
     low, high = 0, codes - 1
-    if value(low) > value(high):
-        raise ValueError(f"the value falls from code {low} to {high}")
-    if value(high) < target:
-        return high, seen
-    while low < high:
-        middle = (low + high) // 2
-        if value(middle) >= target:
-            high = middle
-        else:
-            low = middle + 1
-    best = low
-    if best > 0 and abs(value(best - 1) - target) <= abs(value(best) - target):
-        best -= 1
+    if value(low) >= value(high):
+        raise ValueError(f"the value does not rise from code {low} to {high}")
+    if target <= value(low):
+        best = low
+    elif target >= value(high):
+        best = high
+    else:
+        code = round(low + (target - value(low)) / (value(high) - value(low)) * (high - low))
+        code = min(max(code, low + 1), high - 1)
+        for _ in range(codes):
+            if value(code) < target:
+                if value(code + 1) >= target:
+                    break
+                code += 1
+            else:
+                if value(code - 1) < target:
+                    code -= 1
+                    break
+                code -= 1
+        best = code if abs(value(code) - target) <= abs(value(code + 1) - target) else code + 1
     ordered = [seen[code] for code in sorted(seen)]
     if any(later < earlier for earlier, later in zip(ordered, ordered[1:])):
         raise ValueError(f"the value does not rise with the code: {dict(sorted(seen.items()))}")

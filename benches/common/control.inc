@@ -1,6 +1,6 @@
 * Controller pins on the bench
 
-xdrvrst rst_nn 0 0 VDIG VDIG RST_N sky130_fd_sc_hd__inv_2
+xdrvrst rst_nn 0 0 VDIG VDIG RST_N sky130_fd_sc_hd__inv_1
 vrst_nn rst_nn 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 rtiedec3hi DEC3 PIN_HI {dec3 > 0.5 ? 1 : 1e12}
 rtiedec3lo DEC3 PIN_LO {dec3 > 0.5 ? 1e12 : 1}

@@ -4,7 +4,7 @@
 
 * EN and TRIM from kit inverters, so the pins see real edges and impedance
 ven_n en_n 0 pwl(0 {vdd} {t_en} {vdd} {t_en + 0.1n} 0)
-xdrven en_n 0 0 VDIG VDIG EN sky130_fd_sc_hd__inv_2
+xdrven en_n 0 0 VDIG VDIG EN sky130_fd_sc_hd__inv_1
 .include benches/common/pins.inc
 rtietrim3hi TRIM3 PIN_HI {trim3 > 0.5 ? 1 : 1e12}
 rtietrim3lo TRIM3 PIN_LO {trim3 > 0.5 ? 1e12 : 1}

@@ -7,7 +7,7 @@
 
 * pins from kit inverters, so each sees a real edge and source impedance
 * The bench sources carry the inverse of each pin.
-xdrven en_n 0 0 VDIG VDIG EN sky130_fd_sc_hd__inv_2
+xdrven en_n 0 0 VDIG VDIG EN sky130_fd_sc_hd__inv_1
 .include benches/common/pins.inc
 rtietrim3hi TRIM3 PIN_HI {trim3 > 0.5 ? 1 : 1e12}
 rtietrim3lo TRIM3 PIN_LO {trim3 > 0.5 ? 1e12 : 1}

@@ -85,7 +85,8 @@ mirrors. R2 is trimmed in 16 steps from 0.70 to 1.38 of its nominal value.
 |---|---|---|
 | period | trim search at 27 C, 1.8 V on the corner's process and mismatch sample, then the period at the corner | `period_ns`, `trim_code` |
 | jitter | `.noise` at both trip points of the core held open loop, and the period, slopes and delays of the running core | `jitter_ps` (an estimate from .noise) |
-| system | whole circuit at DEC = 1 with the controller: start-up, first bit, 128 periods of RAW, a second wake after a disable mid-ramp and a re-enable after 20 ns low | `t_osc_start_ns`, `t_first_bit_us`, `transitions`, `eps`, `wake2_shift_ns`, `release_edges` |
+| system | whole circuit at DEC = 1 with the controller: start-up, first bit and 128 periods of RAW | `t_osc_start_ns`, `t_first_bit_us`, `transitions`, `eps` |
+| wakes | whole circuit with the controller: a wake, a disable mid-ramp, a second wake, a re-enable after 20 ns low | `wake2_shift_ns`, `release_edges` |
 | system_d10 | whole circuit at the default settings, first 8 releases | `rate_mbps`, `eps` |
 | idle | a real wake, a disable, then the supply currents | `idd_na` |
 | power | whole circuit enabled | `p_uw` |
