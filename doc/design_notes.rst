@@ -96,7 +96,12 @@ wake held only 125 periods after the first bit. The second and third wakes
 (the review's disable mid-ramp and 20 ns drop) now run in a bench of their own
 (``wakes``, 4.6 us), and the system bench runs one wake of 16.6 us.
 ngspice's device bypass would have saved another 30 %, but it moved the
-period by 1 % to 3 %, so it is not used.
+period by 1 % to 3 %, so it is not used. Note that any XSPICE bridge in a
+deck, even one on a static node, makes ngspice resolve the ring with about
+three times as many steps (36 ps instead of the 0.1 ns maximum step), so the
+benches without the controller (power, idle) run three times faster per
+microsecond than those with it. The system bench at the fast corner, the
+longest run, now takes about 22 minutes, and CI 27.7 minutes.
 
 Comparator
 ----------

@@ -22,7 +22,48 @@ enough jitter has built up since enable and then releases every D-th sample.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (no layout is drawn yet) and from one
+`signoff run` of `signoff/trng.toml` in `.ci/run` (signoff 1.6c, 27.7 minutes on
+8 cores). The worst corner is given where a row runs at several; the corners
+are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and MIM high) and fast
+(ff, 1.98 V, 70 C, resistors and MIM low).
+
+| Row | Limit | Result | Worst at | Source |
+|---|---|---|---|---|
+| period (10 MHz setting) | 75 to 125 ns | 94.8 to 102.5 ns (codes 4, 7, 13) | slow | schematic |
+| period with mismatch, 16 samples | 75 to 125 ns | 88.7 to 103.9 ns | slow | schematic |
+| jitter, white, both crossings | at least 150 ps | 876 ps (an estimate from .noise) | fast | schematic |
+| startup, enable to first CK_SLOW edge | at most 1000 ns | 451 ns | slow | schematic |
+| toggling, RAW over 128 periods | at least 2 | 64 transitions (eps 0.25) | tt | schematic |
+| rate at default settings | 0.9 to 1.1 Mb/s | 1.014 Mb/s | tt only | schematic |
+| enable to first released bit | at most 5 us | 2.26 us | slow | schematic |
+| disabled current, VDDA + VDDR + IREF | at most 200 nA | 2.3 nA | fast | schematic |
+| enabled power | at most 600 uW | 341 uW | tt only | schematic |
+| min-entropy at decimation 10 | at least 0.9 bit | not built yet | | model |
+| model period against the circuit | within 3 % | not built yet | | model |
+| controller bench, reset, flow | | not built yet | | |
+
+The project's own rows, from the review of the plan:
+
+| Row | Limit | Result | Worst at |
+|---|---|---|---|
+| captured duty d | 48 % to 52 % | 49.58 % to 50.36 % | slow |
+| vth settling time constant | at most 8 ns | 4.93 ns | tt |
+| comparator delay, upper crossing | at most 2.5 ns | 2.24 ns | slow |
+| comparator delay, lower crossing | at most 2.5 ns | 1.93 ns | fast |
+| comparator tail headroom | at least 250 mV | 452 mV | slow |
+| first edge after a disable mid-ramp, against the first wake | at most 20 ns | 8.8 ns | tt |
+| edges to the first bit after a 20 ns drop of EN | exactly 18 | 18 | all |
+
+The whole circuit runs at the ring period of 1.15 ns at tt (1.64 ns at slow,
+0.90 ns at fast). The planted fault (the ring's NAND tied to VDDR instead of EN)
+fails the disabled-current row, as it must. CI ends with `SIGNOFF OPEN`,
+because the rows that are not built yet stand in `signoff/pending`.
+
+![Ramp, threshold and CK_SLOW at typical](doc/core_waveforms.png)
+
+The plot is drawn by `doc/plot_core.py` (`make plots`) from the thresh bench at
+typical.
 
 ## Getting started
 
@@ -68,7 +109,7 @@ configuration in `signoff/`, prints `signoff/pending` and its own wall time.
 While EN is low the ramp is held at VSSA, I_S3 is off and the ring stops, so
 every wake starts from the same state. After EN rises the bias settles and the
 ramp charges from 0 V to the upper threshold, so the first CK_SLOW edge comes
-about 0.45 us after enable. The controller releases its reset two CK_SLOW edges
+about 0.39 us after enable at typical. The controller releases its reset two CK_SLOW edges
 after EN rises, takes RAW on each falling edge of CK_SLOW, and releases its first
 bit at rising edge 18 (the warm-up count of 16 plus the two synchroniser edges).
 Later bits follow every D edges. VALID and BIT clear at once when EN falls, so a
