@@ -19,6 +19,7 @@ test: setup rtl
 # Run the whole circuit at typical with the default settings
 run: setup rtl
 	signoff sim $(CONFIG) system_d10 --corner tt
+	cat build/signoff/trng.sim.system_d10/spec/system_d10/tt/post.log
 
 # Sign off every configuration
 signoff: setup rtl

@@ -56,8 +56,8 @@ The project's own rows, from the review of the plan:
 | edges to the first bit after a 20 ns drop of EN | exactly 18 | 18 | all |
 
 The whole circuit runs at the ring period of 1.15 ns at tt (1.64 ns at slow,
-0.90 ns at fast). The planted fault (the ring's NAND tied to VDDR instead of EN)
-fails the disabled-current row, as it must. CI ends with `SIGNOFF OPEN`,
+0.90 ns at fast). The planted fault (the comparator's reference drawn 1.2 um wide instead of
+12 um) fails the comparator-delay row, as it must. CI ends with `SIGNOFF OPEN`,
 because the rows that are not built yet stand in `signoff/pending`.
 
 ![Ramp, threshold and CK_SLOW at typical](doc/core_waveforms.png)
