@@ -138,6 +138,17 @@ W = 12 um copy of the 4 uA source, which raises every stage current by half:
 t_dU at slow is 2.29 ns, and the comparator draws 152 uW at typical, a little
 over the plan's 150 uW share (the whole IP draws 342 uW).
 
+Captured duty at the skewed corners (unmet)
+-------------------------------------------
+The plan holds the captured duty within 50 +- 2 % at every corner. Two designs
+of the ring's output buffer were tried, both run by the duty bench outside CI
+at sf and fs. A plain two-inverter buffer gave 52.4 % at sf and 48.5 % at fs
+(1.8 V, 27 C). The buffer that copies the flip-flop's D path gives 51.41 % at sf
+and 49.14 % at fs at 1.8 V and 27 C, 48.73 % at fs, 1.98 V, 70 C, but 52.09 % at
+sf, 1.62 V, 0 C, and 48.59 % to 51.42 % over 16 mismatch samples at tt. The
+next attempt is a two-bit duty trim (two switched nfet units beside the pulldown
+of the buffer's input inverter, about 0.7 % a step), which is not built yet.
+
 Bias noise credited as jitter
 -----------------------------
 The first estimate credited the white noise of the whole circuit, and 52 % of
