@@ -12,9 +12,14 @@ vhalf half 0 {vdd/2}
 
 .control
 set num_threads=1
+* Any XSPICE device cuts trtol to 1, which triples the ring's steps; 7 is
+* the tolerance of every other deck. With the 0.05 ns maximum step the ring
+* period is 1.1 % above the duty sweep's (design notes, "CI over its budget").
+set xtrtol=7
 save v(CK_SLOW) v(half) vsupa#branch vsupr#branch viref#branch
-tran 0.1n 2.2u
-meas tran edges_on when v(CK_SLOW)=v(half) rise=2
+tran 0.05n 2.2u
+* the wake before the disable must have run: its second CK_SLOW edge
+meas tran t_wake_edge2 when v(CK_SLOW)=v(half) rise=2
 meas tran ia avg vsupa#branch from=1.8u to=2.2u
 meas tran ir avg vsupr#branch from=1.8u to=2.2u
 meas tran ii avg viref#branch from=1.8u to=2.2u
@@ -22,9 +27,13 @@ let idd_na = -1e9*(ia + ir) + 1e9*ii
 let idda_na = -1e9*ia
 let iddr_na = -1e9*ir
 let iref_na = 1e9*ii
-echo "idd_na = $&idd_na"
-echo "idda_na = $&idda_na"
-echo "iddr_na = $&iddr_na"
-echo "iref_na = $&iref_na"
+* With no such edge the measure fails, its vector is missing, the test below
+* stops with an error, and no idle figure is printed.
+if t_wake_edge2 > 0
+  echo "idd_na = $&idd_na"
+  echo "idda_na = $&idda_na"
+  echo "iddr_na = $&iddr_na"
+  echo "iref_na = $&iref_na"
+end
 .endc
 .end

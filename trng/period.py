@@ -12,10 +12,18 @@ from pathlib import Path
 from . import ngspice, trim
 
 TARGET_NS = 100.0
+# The search starts at the code that the process's nominal sample needs (tt 7,
+# ss 4, ff 13 in the period runs of the design notes) and jumps by the tt
+# table's change per code (72.6 ns at code 0 to 128.8 ns at code 15). The start
+# sets only how many codes are simulated, not the code found.
+TRIM_START = {"tt": 7, "ss": 4, "ff": 13}
+TRIM_STEP_NS = 3.7
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 FIRST_EDGE, LAST_EDGE = 2, 5
-STOP_US = 1.25
+# Edge 5 comes 0.96 us after the start at code 7 on the slow corner (115 ns a
+# period); 1.1 us holds five edges for periods up to about 140 ns.
+STOP_US = 1.1
 
 
 def deck(header, netlist, code, stages):
@@ -72,6 +80,7 @@ def main():
     folder = Path(ngspice.environment("SIGNOFF_DIR"))
     temp = float(ngspice.environment("SIGNOFF_TEMP"))
     vdd = float(ngspice.environment("SIGNOFF_VDD"))
+    process = ngspice.environment("SIGNOFF_PROCESS")
     print(f"searching the trim code at {TRIM_TEMP:g} C, {TRIM_VDD:g} V on corner {os.environ.get('SIGNOFF_CORNER')}", flush=True)
 
     def measure(code):
@@ -79,15 +88,16 @@ def main():
         print(f"code {code:2d}: {period:.3f} ns", flush=True)
         return period
 
-    code, seen = trim.nearest_code(measure, TARGET_NS)
+    code, seen = trim.nearest_code(measure, TARGET_NS, TRIM_START.get(process, 7), TRIM_STEP_NS)
     print(f"code {code} is nearest {TARGET_NS:g} ns; measuring at {temp:g} C, {vdd:g} V", flush=True)
 
-    # Repeat the trim point in the same run, so the corner figure is proven to be the same sample
-    stages = [(TRIM_TEMP, TRIM_VDD)] + ([(temp, vdd)] if (temp, vdd) != (TRIM_TEMP, TRIM_VDD) else [])
-    measured = periods(root, header, netlist, folder, code, stages)
-    again, period = measured[0], measured[-1]
-    if abs(again - seen[code]) > 1e-3 * seen[code]:
-        raise ngspice.SimulationError(f"code {code} gave {seen[code]:.3f} ns in the search and {again:.3f} ns again")
+    if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
+        period = seen[code]
+    else:
+        # Repeat the trim point in the same run, so the corner figure is proven to be the same sample
+        again, period = periods(root, header, netlist, folder, code, [(TRIM_TEMP, TRIM_VDD), (temp, vdd)])
+        if abs(again - seen[code]) > 1e-3 * seen[code]:
+            raise ngspice.SimulationError(f"code {code} gave {seen[code]:.3f} ns in the search and {again:.3f} ns again")
     print(f"trim_code = {code}")
     print(f"period_trim_ns = {seen[code]:.4f}")
     print(f"period_ns = {period:.4f}")

@@ -3,15 +3,20 @@
 import math
 
 
-def nearest_code(measure, target, codes=16):
+def nearest_code(measure, target, start, step, codes=16):
     """The code whose measured value lies nearest the target, for a value that rises with the code.
 
-    measure(code) runs one simulation. Both end codes are measured, the code
-    for the target is interpolated between them, and the search then steps
-    from there until two adjacent codes bracket the target, so a nearly linear
-    trim takes four simulations. Returns (code, {code: value}).
+    measure(code) runs one simulation. The search measures the start code,
+    jumps to the code that the expected change per code (step) predicts for
+    the target, and then walks one code at a time until two adjacent codes
+    bracket the target or an end code is reached. With a good start and step
+    a nearly linear trim takes two simulations; a poor step costs more, not a
+    worse code. Returns (code, {code: value}).
     """
+    if step <= 0:
+        raise ValueError(f"the step per code must be positive, not {step}")
     seen = {}
+    low, high = 0, codes - 1
 
     def value(code):
         if code not in seen:
@@ -21,27 +26,28 @@ def nearest_code(measure, target, codes=16):
             seen[code] = result
         return seen[code]
 
-    low, high = 0, codes - 1
-    if value(low) >= value(high):
-        raise ValueError(f"the value does not rise from code {low} to {high}")
-    if target <= value(low):
-        best = low
-    elif target >= value(high):
-        best = high
-    else:
-        code = round(low + (target - value(low)) / (value(high) - value(low)) * (high - low))
-        code = min(max(code, low + 1), high - 1)
-        for _ in range(codes):
-            if value(code) < target:
-                if value(code + 1) >= target:
-                    break
-                code += 1
-            else:
-                if value(code - 1) < target:
-                    code -= 1
-                    break
-                code -= 1
+    code = min(max(start, low), high)
+    code = min(max(code + round((target - value(code)) / step), low), high)
+    # The walk never turns: it goes down while the value is at or above the
+    # target, and up while the next code's value is still below it.
+    for _ in range(codes + 1):
+        if value(code) >= target:
+            if code == low:
+                best = low
+                break
+            code -= 1
+            if value(code) >= target:
+                continue
+        elif code == high:
+            best = high
+            break
+        elif value(code + 1) < target:
+            code += 1
+            continue
         best = code if abs(value(code) - target) <= abs(value(code + 1) - target) else code + 1
+        break
+    else:
+        raise ValueError(f"no code brackets the target: {dict(sorted(seen.items()))}")
     ordered = [seen[code] for code in sorted(seen)]
     if any(later < earlier for earlier, later in zip(ordered, ordered[1:])):
         raise ValueError(f"the value does not rise with the code: {dict(sorted(seen.items()))}")

@@ -86,7 +86,8 @@ make test    # builds the controller model and passes the unit tests
 ```
 
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every
-configuration in `signoff/`, prints `signoff/pending` and its own wall time.
+configuration in `signoff/`, prints `signoff/pending`, and prints its own wall
+time and the CPU time of everything it ran.
 
 ## Ports
 
