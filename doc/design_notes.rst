@@ -98,10 +98,57 @@ wake held only 125 periods after the first bit. The second and third wakes
 ngspice's device bypass would have saved another 30 %, but it moved the
 period by 1 % to 3 %, so it is not used. Note that any XSPICE bridge in a
 deck, even one on a static node, makes ngspice resolve the ring with about
-three times as many steps (36 ps instead of the 0.1 ns maximum step), so the
-benches without the controller (power, idle) run three times faster per
-microsecond than those with it. The system bench at the fast corner, the
-longest run, now takes about 22 minutes, and CI 27.7 minutes.
+three times as many steps (36 ps instead of the 0.1 ns maximum step). The
+system bench at the fast corner, the longest run, then took about 22 minutes,
+and CI 27.7 minutes; the next section takes it further.
+
+CI over its budget
+------------------
+The first whole CI took 28.5 minutes on 8 cores, and a run on a clean clone
+with other work on the machine took 258 minutes of CPU, against 20 minutes and
+90 minutes. Two causes. Every deck with a bridge or d_cosim ran at ngspice's
+XSPICE truncation tolerance (trtol = 1), so the ring took about three times the
+steps of a deck without one. And the period search simulated both end codes,
+walked to the target and ran the chosen code again: five runs of 1.25 us a
+sample, about 80 s, over 51 samples.
+
+The five whole-circuit decks (system, system_d10, wakes, idle, power) now set
+``xtrtol=7``, the tolerance of every other deck, with a 0.05 ns maximum step.
+system_d10 at tt, both ways (the deck that ``signoff sim signoff/trng.toml
+system_d10 --corner tt`` wrote, run again by ngspice with the xtrtol line
+removed and a 0.1 ns step, then ``trng.system rate``):
+
+=============================  =================  ===================
+figure                         trtol 1, 0.1 ns    xtrtol 7, 0.05 ns
+=============================  =================  ===================
+CPU time                       633 s              348 s
+slow period                    98.602 ns          98.611 ns
+rate                           1.01419 Mb/s       1.01409 Mb/s
+first released bit            2.0603 us          2.0607 us
+ring period                    1149.9 ps          1156.0 ps
+phase step eps                 0.252              0.301
+=============================  =================  ===================
+
+The period, rate and first bit agree within 0.02 %, far inside the model row's
+3 %. The ring period is 0.5 % above the trtol = 1 run and 1.1 % above the duty
+sweep's 1143.5 ps at a 5 ps step; no row takes the ring period from a
+whole-circuit run. Since a transient is noiseless, the small shift of the ring
+moves eps: in CI the fast corner's 0.92 ns ring gives eps = 0.033 and 14 RAW
+transitions over 128 periods, where the first CI counted 64 or more at every
+corner. The toggling row (at least 2) holds, but eps at fast now sits near
+the 0.021 below which the review expects runs long enough to block the output.
+
+The period search now starts at the code of its process's nominal sample (tt 7,
+ss 4, ff 13), jumps by 3.7 ns a code, and walks until two adjacent codes bracket
+100 ns; at tt it takes the searched value instead of a repeat, and each run
+stops at 1.1 us, after the fifth edge. The 17 runs at tt found the same codes
+and periods as before in 189 s of CPU instead of 502 s. In CI the 51 runs took
+107 search simulations and 920 s in all.
+
+CI on a clean clone then took 689 s on 8 cores and 65.6 minutes of CPU. The
+costliest runs are the system bench (534 s to 547 s at each corner), system_d10
+(355 s at tt), the period search (920 s over 51 runs) and wakes (144 s to 169 s
+a corner).
 
 Comparator
 ----------

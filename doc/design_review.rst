@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design by readers who had only the specification
 and the plan, and each finding was worked through with a concrete failing case.
-A second reading of the plan added cases C1 to C5. The table keeps each case,
+A second reading of the plan added cases C1 to C5, and a review of the first
+cut added cases F1 and F2. The table keeps each case,
 its severity, the fix and the test or run that covers it now. A row whose part
 is not built yet names the part and stands in ``signoff/pending``.
 
@@ -104,8 +105,10 @@ is not built yet names the part and stands in ``signoff/pending``.
      - Long whole-circuit transients, or a deck that forces a 1 ps step, take
        CI well past its time.
      - No deck forces a step below what the ring needs, and whole-circuit
-       transients stay near 100 us in all.
-     - CI wall time, printed by ``.ci/run`` and recorded in the README.
+       transients stay near 100 us in all. The decks with XSPICE devices set
+       ``xtrtol=7``, and the period search starts at the process's code.
+     - CI wall and CPU time, printed by ``.ci/run`` and recorded in the
+       README (689 s and 65.6 minutes on a clean clone).
    * - C1
      - high
      - Slow transistors with MIM capacitance 11 % low raise the ramp slope by
@@ -144,3 +147,19 @@ is not built yet names the part and stands in ``signoff/pending``.
      - The fall of EN is to be synchronised, and the core disabled only after
        the repetition state is frozen on a whole CK_SLOW cycle.
      - Not built yet: the repetition-count test.
+   * - F1
+     - medium
+     - CI took 28.5 minutes on 8 cores and about 258 minutes of CPU, so it
+       would not land on a 2-core machine.
+     - XSPICE decks at ``xtrtol=7`` with a 0.05 ns step, and a period search
+       that starts at the process's code (design notes, CI over its budget).
+     - ``.ci/run`` prints wall and CPU time: 689 s and 65.6 minutes on a
+       clean clone.
+   * - F2
+     - medium
+     - The idle bench's edge measure fed nothing, so a core that never woke
+       would pass the idle row with a few nA.
+     - The idle figures are printed only after the wake's second CK_SLOW
+       edge; without it no figure stands and the row fails.
+     - ``idle`` bench. The same deck with its wake cut to 0.45 us printed the
+       failed edge measure and no idle figure (run by hand, outside CI).

@@ -23,8 +23,8 @@ enough jitter has built up since enable and then releases every D-th sample.
 ## Results
 
 All figures come from the schematic (no layout is drawn yet) and from one
-`signoff run` of `signoff/trng.toml` in `.ci/run` (signoff 1.6c, 27.7 minutes on
-8 cores). The worst corner is given where a row runs at several; the corners
+`signoff run` of `signoff/trng.toml` in `.ci/run` on a clean clone (signoff
+1.6c, 689 s of wall time on 8 cores and 65.6 minutes of CPU in all). The worst corner is given where a row runs at several; the corners
 are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and MIM high) and fast
 (ff, 1.98 V, 70 C, resistors and MIM low).
 
@@ -33,12 +33,12 @@ are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and MIM high) and fast
 | period (10 MHz setting) | 75 to 125 ns | 94.8 to 102.5 ns (codes 4, 7, 13) | slow | schematic |
 | period with mismatch, 16 samples | 75 to 125 ns | 88.7 to 103.9 ns | slow | schematic |
 | jitter, white, both crossings | at least 150 ps | 876 ps (an estimate from .noise) | fast | schematic |
-| startup, enable to first CK_SLOW edge | at most 1000 ns | 451 ns | slow | schematic |
-| toggling, RAW over 128 periods | at least 2 | 64 transitions (eps 0.25) | tt | schematic |
+| startup, enable to first CK_SLOW edge | at most 1000 ns | 452 ns | slow | schematic |
+| toggling, RAW over 128 periods | at least 2 | 14 transitions (eps 0.033) | fast | schematic |
 | rate at default settings | 0.9 to 1.1 Mb/s | 1.014 Mb/s | tt only | schematic |
 | enable to first released bit | at most 5 us | 2.26 us | slow | schematic |
-| disabled current, VDDA + VDDR + IREF | at most 200 nA | 2.3 nA | fast | schematic |
-| enabled power | at most 600 uW | 341 uW | tt only | schematic |
+| disabled current, VDDA + VDDR + IREF | at most 200 nA | 3.1 nA | fast | schematic |
+| enabled power | at most 600 uW | 343 uW | tt only | schematic |
 | min-entropy at decimation 10 | at least 0.9 bit | not built yet | | model |
 | model period against the circuit | within 3 % | not built yet | | model |
 | controller bench, reset, flow | | not built yet | | |
@@ -52,11 +52,13 @@ The project's own rows, from the review of the plan:
 | comparator delay, upper crossing | at most 2.5 ns | 2.24 ns | slow |
 | comparator delay, lower crossing | at most 2.5 ns | 1.93 ns | fast |
 | comparator tail headroom | at least 250 mV | 452 mV | slow |
-| first edge after a disable mid-ramp, against the first wake | at most 20 ns | 8.8 ns | tt |
+| first edge after a disable mid-ramp, against the first wake | at most 20 ns | 8.8 ns | slow |
 | edges to the first bit after a 20 ns drop of EN | exactly 18 | 18 | all |
 
-The whole circuit runs at the ring period of 1.15 ns at tt (1.64 ns at slow,
-0.90 ns at fast). The planted fault (the comparator's reference drawn 1.2 um wide instead of
+The whole circuit runs at the ring period of 1.16 ns at tt (1.64 ns at slow,
+0.92 ns at fast). A transient is noiseless, so the count of RAW transitions
+follows the phase step eps = frac(T/T_r) of each corner (0.30 at tt, 0.17 at
+slow, 0.033 at fast), not the jitter. The planted fault (the comparator's reference drawn 1.2 um wide instead of
 12 um) fails the comparator-delay row, as it must. CI ends with `SIGNOFF OPEN`,
 because the rows that are not built yet stand in `signoff/pending`.
 
