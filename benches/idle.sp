@@ -28,7 +28,7 @@ let idda_na = -1e9*ia
 let iddr_na = -1e9*ir
 let iref_na = 1e9*ii
 * With no such edge the measure fails, its vector is missing, the test below
-* stops with an error, and no idle figure is printed.
+* does not pass, and no idle figure is printed, so the row has no value.
 if t_wake_edge2 > 0
   echo "idd_na = $&idd_na"
   echo "idda_na = $&idda_na"

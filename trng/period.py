@@ -88,7 +88,7 @@ def main():
         print(f"code {code:2d}: {period:.3f} ns", flush=True)
         return period
 
-    code, seen = trim.nearest_code(measure, TARGET_NS, TRIM_START.get(process, 7), TRIM_STEP_NS)
+    code, seen = trim.nearest_code(measure, TARGET_NS, TRIM_START.get(process, TRIM_START["tt"]), TRIM_STEP_NS)
     print(f"code {code} is nearest {TARGET_NS:g} ns; measuring at {temp:g} C, {vdd:g} V", flush=True)
 
     if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
