@@ -12,10 +12,6 @@ vhalf half 0 {vdd/2}
 
 .control
 set num_threads=1
-* Any XSPICE device cuts trtol to 1, which triples the ring's steps; 7 is
-* the tolerance of every other deck. With the 0.05 ns maximum step the ring
-* period is 1.1 % above the duty sweep's (design notes, "CI over its budget").
-set xtrtol=7
 save v(CK_SLOW) v(half) v(supa) v(supr) vsupa#branch vsupr#branch viref#branch
 tran 0.05n 1.6u
 meas tran tstart when v(CK_SLOW)=v(half) rise=3

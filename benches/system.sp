@@ -18,10 +18,6 @@ ven_n en_n 0 pwl(0 {vdd} {t_en1} {vdd} {t_en1+0.1n} 0)
 
 .control
 set num_threads=1
-* Any XSPICE device cuts trtol to 1, which triples the ring's steps; 7 is
-* the tolerance of every other deck. With the 0.05 ns maximum step the ring
-* period is 1.1 % above the duty sweep's (design notes, "CI over its budget").
-set xtrtol=7
 save v(EN) v(CK_SLOW) v(RAW) v(VALID) v(BIT) v(xtop.RING)
 run
 set wr_singlescale

@@ -112,8 +112,9 @@ steps of a deck without one. And the period search simulated both end codes,
 walked to the target and ran the chosen code again: five runs of 1.25 us a
 sample, about 80 s, over 51 samples.
 
-The five whole-circuit decks (system, system_d10, wakes, idle, power) now set
-``xtrtol=7``, the tolerance of every other deck, with a 0.05 ns maximum step.
+The five whole-circuit decks (system, system_d10, wakes, idle, power) now run at
+``xtrtol=7`` (set once in the [spice] init of the configuration), the tolerance
+of every other deck, with a 0.05 ns maximum step.
 system_d10 at tt, both ways (the deck that ``signoff sim signoff/trng.toml
 system_d10 --corner tt`` wrote, run again by ngspice with the xtrtol line
 removed and a 0.1 ns step, then ``trng.system rate``):

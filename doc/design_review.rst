@@ -105,8 +105,9 @@ is not built yet names the part and stands in ``signoff/pending``.
      - Long whole-circuit transients, or a deck that forces a 1 ps step, take
        CI well past its time.
      - No deck forces a step below what the ring needs, and whole-circuit
-       transients stay near 100 us in all. The decks with XSPICE devices set
-       ``xtrtol=7``, and the period search starts at the process's code.
+       transients stay near 100 us in all. The [spice] init sets ``xtrtol=7``
+       for the decks with XSPICE devices, and the period search starts at the
+       process's code.
      - CI wall and CPU time, printed by ``.ci/run`` and recorded in the
        README (689 s and 65.6 minutes on a clean clone).
    * - C1
