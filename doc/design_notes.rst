@@ -146,7 +146,9 @@ stops at 1.1 us, after the fifth edge. The 17 runs at tt found the same codes
 and periods as before in 189 s of CPU instead of 502 s. In CI the 51 runs took
 107 search simulations and 920 s in all.
 
-CI on a clean clone then took 689 s on 8 cores and 65.6 minutes of CPU. The
+CI on a clean clone then took 689 s on 8 cores and 65.6 minutes of CPU, and
+698 s and 67.1 minutes after xtrtol moved into the [spice] init (the same
+figures in every row). The
 costliest runs are the system bench (534 s to 547 s at each corner), system_d10
 (355 s at tt), the period search (920 s over 51 runs) and wakes (144 s to 169 s
 a corner).

@@ -109,7 +109,7 @@ is not built yet names the part and stands in ``signoff/pending``.
        for the decks with XSPICE devices, and the period search starts at the
        process's code.
      - CI wall and CPU time, printed by ``.ci/run`` and recorded in the
-       README (689 s and 65.6 minutes on a clean clone).
+       README (698 s and 67.1 minutes on a clean clone).
    * - C1
      - high
      - Slow transistors with MIM capacitance 11 % low raise the ramp slope by
@@ -154,7 +154,7 @@ is not built yet names the part and stands in ``signoff/pending``.
        would not land on a 2-core machine.
      - XSPICE decks at ``xtrtol=7`` with a 0.05 ns step, and a period search
        that starts at the process's code (design notes, CI over its budget).
-     - ``.ci/run`` prints wall and CPU time: 689 s and 65.6 minutes on a
+     - ``.ci/run`` prints wall and CPU time: 698 s and 67.1 minutes on a
        clean clone.
    * - F2
      - medium

@@ -24,7 +24,7 @@ enough jitter has built up since enable and then releases every D-th sample.
 
 All figures come from the schematic (no layout is drawn yet) and from one
 `signoff run` of `signoff/trng.toml` in `.ci/run` on a clean clone (signoff
-1.6c, 689 s of wall time on 8 cores and 65.6 minutes of CPU in all). The worst corner is given where a row runs at several; the corners
+1.6c, 698 s of wall time on 8 cores and 67.1 minutes of CPU in all). The worst corner is given where a row runs at several; the corners
 are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and MIM high) and fast
 (ff, 1.98 V, 70 C, resistors and MIM low).
 
