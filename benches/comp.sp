@@ -9,8 +9,9 @@ rsup vsup vdda 5
 xdec0 vdda 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xdec1 vdda 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* Enable at 100 ns
-venb enb 0 pwl(0 {vdd} 100n {vdd} 100.5n 0)
+* Enable at 100 ns, or from the start for the trip points (follow = 0)
+.param follow=1
+venb enb 0 pwl(0 {vdd*follow} 100n {vdd*follow} 100.5n 0)
 xinven enb 0 0 vdda vdda en sky130_fd_sc_hd__inv_2
 
 * Reference current, wide-swing cascoded PMOS mirror
@@ -40,19 +41,22 @@ xjosc vdda 0 en trim3 trim2 trim1 trim0 vbn vbp vbnc vbpc ck_slow trng_josc
 xff ck_slow 0 0 0 vdda vdda ffq sky130_fd_sc_hd__dfxtp_1
 cck ck_slow 0 5f
 
-* Comparator replica for its supply current
+* Comparator replica for its supply current, buffers included
 * It copies both inputs of the loop comparator and has a bias cell of its own,
-* so it loads neither the loop nor vbp.
-ecopyp copyp 0 xjosc.ramp 0 1
-ecopyn copyn 0 xjosc.vth 0 1
+* so it loads neither the loop nor vbp. Its outputs carry the gates and wires
+* that dir and CK_SLOW drive in the core.
+* With follow = 0, inn is held at v(level) and inp is fed back from the output,
+* so that an operating point settles at the replica's own trip point.
+* alterparam did not reach these B sources in a run here, so a source sets the choice.
+vfollow follow 0 1
+vlevel level 0 0
+bcopyp copyp 0 v = v(follow)*v(xjosc.ramp) + (1 - v(follow))*(v(level) - 0.1*(v(dircopy) - {vdd/2}))
+bcopyn copyn 0 v = v(follow)*v(xjosc.vth) + (1 - v(follow))*v(level)
 vmcomp vdda vcomp 0
 xbiascopy vdda 0 en irefcopy vbncopy vbpcopy vbnccopy vbpccopy trng_bias
-xcompcopy vcomp 0 en vbpcopy vbpccopy copyp copyn outcopy trng_comp
-ccopy outcopy 0 10f
-xlcopy1p lc1 outcopy vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlcopy1n lc1 outcopy 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlcopy2p lc2 outcopy vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xlcopy2n lc2 outcopy 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcompcopy vcomp 0 en vbpcopy vbpccopy copyp copyn dircopy ckcopy trng_comp
+cdircopy dircopy 0 15f
+cckcopy ckcopy 0 15f
 
 .csparam vdd={vdd}
 
@@ -69,7 +73,7 @@ echo "period_ns = $&period_ns"
 
 * Measure the delay at the upper threshold
 meas tran tcrossu when v(xjosc.ramp)=v(xjosc.vth) rise=1 from=$&tstart > /dev/null
-meas tran tcmpu when v(xjosc.cmp)={vdd/2} rise=1 from=$&tcrossu > /dev/null
+meas tran tcmpu when v(xjosc.xcomp.cmp)={vdd/2} rise=1 from=$&tcrossu > /dev/null
 let t_du_ns = (tcmpu - tcrossu)*1e9
 echo "t_du_ns = $&t_du_ns"
 
@@ -85,7 +89,7 @@ echo "vsd_tail_mv = $&vsd_tail_mv"
 
 * Measure the delay at the lower threshold
 meas tran tcrossl when v(xjosc.ramp)=v(xjosc.vth) fall=1 from=$&tpeak > /dev/null
-meas tran tcmpl when v(xjosc.cmp)={vdd/2} fall=1 from=$&tcrossl > /dev/null
+meas tran tcmpl when v(xjosc.xcomp.cmp)={vdd/2} fall=1 from=$&tcrossl > /dev/null
 let t_dl_ns = (tcmpl - tcrossl)*1e9
 echo "t_dl_ns = $&t_dl_ns"
 
@@ -93,6 +97,43 @@ echo "t_dl_ns = $&t_dl_ns"
 meas tran icomp avg i(vmcomp) from=$&tstart to=$&tstop > /dev/null
 let comp_uw = icomp*vdd*1e6
 echo "comp_uw = $&comp_uw"
+
+* Read both thresholds just before the comparator's edges
+meas tran tou when v(xjosc.xcomp.cmp)={vdd/2} rise=1 from=$&tstart > /dev/null
+let tbefore = tou - 5n
+meas tran vhigh find v(xjosc.vth) at=$&tbefore > /dev/null
+meas tran tol when v(xjosc.xcomp.cmp)={vdd/2} fall=1 from=$&tou > /dev/null
+let tbefore = tol - 5n
+meas tran vlow find v(xjosc.vth) at=$&tbefore > /dev/null
+let swing_mv = (vhigh - vlow)*1e3
+echo "swing_mv = $&swing_mv"
+
+* Find the replica's trip point with inn at each threshold
+* Its offset adds to the swing only as the difference of the two. No figure
+* is printed where the replica's output did not settle near half the supply.
+set vhigh = "$&vhigh"
+set vlow = "$&vlow"
+alterparam follow=0
+reset
+alter vfollow dc = 0
+alter vlevel dc = $vhigh
+op
+let miss = abs(v(dircopy) - v(vsup)/2)
+if miss < 0.2
+  let offset_upper_mv = (v(copyp) - v(copyn))*1e3
+  echo "offset_upper_mv = $&offset_upper_mv"
+else
+  echo "comp: the replica did not settle at its upper trip point"
+end
+alter vlevel dc = $vlow
+op
+let miss = abs(v(dircopy) - v(vsup)/2)
+if miss < 0.2
+  let offset_lower_mv = (v(copyp) - v(copyn))*1e3
+  echo "offset_lower_mv = $&offset_lower_mv"
+else
+  echo "comp: the replica did not settle at its lower trip point"
+end
 .endc
 
 .end

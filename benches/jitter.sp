@@ -1,6 +1,6 @@
 White jitter estimate from .noise at both trip points
 
-.param trim3=0 trim2=1 trim1=1 trim0=1 t_en=50n
+.param trim3=0 trim2=1 trim1=1 trim0=0 t_en=50n
 
 * closed loop: period, ramp slopes and comparator delays at the real slope
 .include benches/common/supplies.inc
@@ -9,9 +9,12 @@ White jitter estimate from .noise at both trip points
 vhalf half 0 {vdd/2}
 
 * comparator held at a trip point for .noise: a slow feedback loop through
-* 1 GOhm and 1 uF sets the ramp input to the trip point at DC, vramp in series
-* is the noise input, and vhyst holds the threshold switch. The pump is left
-* out, so its current noise on C1 is not credited.
+* 1 GOhm and 1 uF sets the ramp input where the second stage balances at DC,
+* vramp in series is the noise input, and vhyst holds the threshold switch. The
+* pump is left out, so its current noise on C1 is not credited.
+* The loop closes on e2 - e1, not on the output. Held at their own trip points,
+* the third stage and the buffers would have a gain so large that their
+* extracted coupling back to the input stages sets the small-signal response.
 * The supply of this copy is ideal: held at its trip point, the comparator's
 * output stages draw crowbar current, which through a supply resistance would
 * feed back into the bias and the thresholds as no running circuit does.
@@ -23,21 +26,23 @@ xnmrd nrg nrg VDIG VDIG sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 
 xnmro NIREF nrg VDIG VDIG sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnbias NVDDA 0 NEN NIREF nvbn nvbp nvbnc nvbpc trng_bias
 xnthresh NVDDA 0 nvbp nvbpc nhyst TRIM3 TRIM2 TRIM1 TRIM0 nvth trng_thresh
-xncomp NVDDA 0 NEN nvbp nvbpc nramp nvth ncmp trng_comp
+xncomp NVDDA 0 NEN nvbp nvbpc nramp nvth ndir nck trng_comp
 vhyst nhyst 0 0
 vramp nramp nfilt dc 0 ac 1
-rfb ncmpb nfilt 1g
+* The gain of 1000 is bounded to 0.3 V about vth, which keeps the operating
+* point from running away at a corner where Newton's first steps overshoot.
+bfb nfb 0 v = v(nvth) - 0.3*tanh(3333*(v(xncomp.e2) - v(xncomp.e1)))
+rfb nfb nfilt 1g
 cfilt nfilt 0 1u
 icth 0 nvth dc 0 ac 0
 cwnvth nvth 0 3f
-xnload ncmp 0 0 NVDDA NVDDA ncmpb sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
 set filetype=ascii
 
 * closed loop
-save v(CK_SLOW) v(half) v(xjosc.ramp) v(xjosc.vth) v(xjosc.cmp)
+save v(CK_SLOW) v(half) v(xjosc.ramp) v(xjosc.vth) v(xjosc.xcomp.cmp)
 tran 0.1n 1.2u
 meas tran tu0 when v(CK_SLOW)=v(half) rise=2
 meas tran tu1 when v(CK_SLOW)=v(half) rise=4
@@ -45,12 +50,12 @@ let loop_period_ns = 1e9*(tu1 - tu0)/2
 echo "loop_period_ns = $&loop_period_ns"
 * Anchor on the comparator's edges and take vth just before each, because
 * vth moves as SW3 switches and the ramp can touch it again after a crossing.
-meas tran tou when v(xjosc.cmp)=v(half) rise=1 td=$&tu0
+meas tran tou when v(xjosc.xcomp.cmp)=v(half) rise=1 td=$&tu0
 let tbefore = tou - 5n
 meas tran vhigh find v(xjosc.vth) at=$&tbefore
 let tsearch = tou - 30n
 meas tran tcu when v(xjosc.ramp)=$&vhigh rise=1 td=$&tsearch
-meas tran tol when v(xjosc.cmp)=v(half) fall=1 td=$&tou
+meas tran tol when v(xjosc.xcomp.cmp)=v(half) fall=1 td=$&tou
 let tbefore = tol - 5n
 meas tran vlow find v(xjosc.vth) at=$&tbefore
 let tsearch = tol - 30n
@@ -79,8 +84,6 @@ alter vhyst dc = 0
 op
 let trip_upper_v = v(nramp)
 echo "trip_upper_v = $&trip_upper_v"
-let balance_upper_mv = 1e3*(v(xncomp.e2) - v(xncomp.e1))
-echo "balance_upper_mv = $&balance_upper_mv"
 let hyst_high = 2*v(half)
 set hyst_high = "$&hyst_high"
 noise v(xncomp.e2,xncomp.e1) vramp dec 20 10 20G 1
@@ -99,8 +102,6 @@ alter vhyst dc = $hyst_high
 op
 let trip_lower_v = v(nramp)
 echo "trip_lower_v = $&trip_lower_v"
-let balance_lower_mv = 1e3*(v(xncomp.e2) - v(xncomp.e1))
-echo "balance_lower_mv = $&balance_lower_mv"
 noise v(xncomp.e2,xncomp.e1) vramp dec 20 10 20G 1
 setplot noise3
 write noise_lower.raw all

@@ -1,7 +1,7 @@
 Whole circuit at the default settings
 
-* TRIM at the code of the 10 MHz setting at typical (7), decimation 10
-.param trim3=0 trim2=1 trim1=1 trim0=1
+* TRIM at the code of the 10 MHz setting at typical (6), decimation 10
+.param trim3=0 trim2=1 trim1=1 trim0=0
 .param dec3=1 dec2=0 dec1=1 dec0=0
 
 .param t_en1=50n

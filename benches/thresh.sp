@@ -1,6 +1,6 @@
 Threshold settling and the swing at the crossing instants
 
-.param trim3=0 trim2=1 trim1=1 trim0=1 t_en=50n
+.param trim3=0 trim2=1 trim1=1 trim0=0 t_en=50n
 
 .include benches/common/supplies.inc
 .include benches/common/iref.inc
@@ -10,15 +10,15 @@ vhalf half 0 {vdd/2}
 
 .control
 set num_threads=1
-save v(CK_SLOW) v(half) v(xjosc.ramp) v(xjosc.vth) v(xjosc.dir) v(xjosc.cmp)
+save v(CK_SLOW) v(half) v(xjosc.ramp) v(xjosc.vth) v(xjosc.dir) v(xjosc.xcomp.cmp)
 tran 0.1n 1.2u
 
 * thresholds just before the comparator's edges, one period after start-up
 meas tran tup when v(CK_SLOW)=v(half) rise=3
-meas tran tou when v(xjosc.cmp)=v(half) rise=1 td=$&tup
+meas tran tou when v(xjosc.xcomp.cmp)=v(half) rise=1 td=$&tup
 let tbefore = tou - 5n
 meas tran vhigh find v(xjosc.vth) at=$&tbefore
-meas tran tol when v(xjosc.cmp)=v(half) fall=1 td=$&tou
+meas tran tol when v(xjosc.xcomp.cmp)=v(half) fall=1 td=$&tou
 let tbefore = tol - 5n
 meas tran vlow find v(xjosc.vth) at=$&tbefore
 let swing_cross_mv = 1e3*(vhigh - vlow)

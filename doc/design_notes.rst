@@ -188,16 +188,85 @@ W = 12 um copy of the 4 uA source, which raises every stage current by half:
 t_dU at slow is 2.29 ns, and the comparator draws 152 uW at typical, a little
 over the plan's 150 uW share (the whole IP draws 342 uW).
 
-Captured duty at the skewed corners (unmet)
+Captured duty at the skewed corners
+-----------------------------------
+The plan holds the captured duty within 50 +- 2 % at every corner, at sf and
+fs, and over 16 mismatch samples at tt. Three designs of the ring's output
+buffer were tried, each run by the duty bench (schematic).
+
+1. A plain two-inverter buffer gave 52.4 % at sf and 48.5 % at fs (1.8 V,
+   27 C).
+2. The buffer that copies the flip-flop's D path, with 0.45 um pull-downs in
+   its input inverter, gave 51.41 % at sf and 49.14 % at fs at 1.8 V and 27 C,
+   48.73 % at fs, 1.98 V, 70 C, but 52.09 % at sf, 1.62 V, 0 C, and 48.59 % to
+   51.42 % over 16 mismatch samples at tt. The skew still tracks the sampler's
+   at every corner, but at low supply and cold the slow NMOS of the sampler's
+   input inverter lose more than the copy does.
+3. The same buffer with 0.48 um pull-downs (0.42 um and 0.50 um were run too)
+   moves the centre down by about 0.4 %: 51.66 % at sf, 1.62 V, 0 C, 48.53 % at
+   fs, 1.98 V, 70 C and 49.55 % at tt (``signoff sim benches/crossings.toml
+   duty``), and 48.70 % to 51.24 % over the 16 mismatch samples at tt
+   (``--samples 16``). These meet the plan. The margins are 0.3 % to 0.5 %, so
+   the sf and fs points are also kept in the crossings run. A divide-by-two
+   stage was not built because it would double the sampled period against the
+   ring period budget of 1.9 ns.
+
+Resistor model of the drawn strips
+----------------------------------
+Magic extracts a drawn 0.35 um p+ poly strip as sky130_fd_pr__res_high_po_0p35,
+whose model has about 0.72 kOhm of heads and 1.11 kOhm/um, while the first cut
+used the generic sky130_fd_pr__res_high_po at w = 0.35 um, which gives 11 % to
+13 % less for the same length. Every resistor of the core is now a series of
+0p35 strips of the drawn length in the schematic too, with lengths chosen for
+the same resistance at tt (R1 six strips of 13.27 um, 92.8 kOhm against
+92.7 kOhm; the comparator's loads four strips of 10.52 um and six of 11.17 um).
+
+Mirror units split by the layout
+--------------------------------
+The first extraction of the threshold network gave thresholds 50 % high (0.52 V
+and 0.62 V at tt), because I_S3, one W = 8 um device in the schematic, was
+drawn as four W = 2 um units, and the binned models give a W = 2 um PMOS
+0.73 uA/um at the bias point against 0.51 uA/um at W = 8 um (0.61 at W = 4 um).
+The reference leg in the bias cell was a single W = 8 um device. Every device
+gated by vbp or vbpc is now built from W = 2 um units (four in the reference
+leg, I_S1 and I_S3), every device that a leaf draws as fingers is listed in
+its schematic as that many repeated units, and the extracted thresholds agree
+with the schematic's within 0.1 mV.
+
+Noise bench held at the output's trip point
 -------------------------------------------
-The plan holds the captured duty within 50 +- 2 % at every corner. Two designs
-of the ring's output buffer were tried, both run by the duty bench outside CI
-at sf and fs. A plain two-inverter buffer gave 52.4 % at sf and 48.5 % at fs
-(1.8 V, 27 C). The buffer that copies the flip-flop's D path gives 51.41 % at sf
-and 49.14 % at fs at 1.8 V and 27 C, 48.73 % at fs, 1.98 V, 70 C, but 52.09 % at
-sf, 1.62 V, 0 C, and 48.59 % to 51.42 % over 16 mismatch samples at tt. The
-next attempt is a two-bit duty trim (two switched nfet units beside the pulldown
-of the buffer's input inverter, about 0.7 % a step), which is not built yet.
+With the comparator extracted, the jitter bench gave 141 ns instead of 0.78 ns.
+The noise copy of the comparator was held at its trip point by feedback from its
+output, so the third stage and the buffers (now inside the comparator cell) sat
+at their own trip points with a huge gain, and the extracted coupling from
+those nodes back to the first two stages set the small-signal response. The
+slow feedback loop now closes on e2 - e1, so the later stages rest at a rail.
+On the schematic both ways give 871 ps at tt.
+
+Replica offset in the comp bench
+--------------------------------
+The comp bench finds the replica comparator's trip point with an operating
+point after the transient. Changed with alterparam and reset, a .param inside
+the B sources that switch its inputs kept its first value in a run here, and
+both inputs read 1 V. A DC source now sets the switch.
+
+Period at the corner's temperature
+----------------------------------
+The period bench measures the trimmed period in a second stage of the same
+ngspice run, after ``option temp``, ``alterparam`` and ``reset``. The crossings
+run showed tt at 0 C and at 70 C with exactly the period of 27 C: ``reset``
+reloads the deck's ``.temp``, so every second stage had run at 27 C with the
+corner's supply, the slow and fast period rows of earlier CI runs included.
+The temperature is now set after the reset, and the log reads TEMP = 0 there
+(99.07 ns at tt, 0 C against 101.24 ns at 27 C).
+
+Operating point of the noise copy running away
+----------------------------------------------
+At ff, 70 C, 1.62 V with the passives low, the noise copy's operating point put
+the ramp input at -91 V and the bench reported 25.6 mV of resistor noise. The
+feedback of gain 10^4 from e2 - e1 let Newton's first steps overshoot. The
+feedback is now a gain of 1000 bounded to 0.3 V about vth, and that corner gives
+753 ps with the trip points at 0.374 V and 0.312 V.
 
 Bias noise credited as jitter
 -----------------------------

@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before design by readers who had only the specification
 and the plan, and each finding was worked through with a concrete failing case.
-A second reading of the plan added cases C1 to C5, and a review of the first
-cut added cases F1 and F2. The table keeps each case,
-its severity, the fix and the test or run that covers it now. A row whose part
+A second reading of the plan added cases C1 to C5, reviews of the first cut
+added cases F1 to F7, and D3 is the plan's row for the drawn core. The table
+keeps each case, its severity, the fix and the test or run that covers it now. A row whose part
 is not built yet names the part and stands in ``signoff/pending``.
 
 .. list-table::
@@ -130,11 +130,11 @@ is not built yet names the part and stands in ``signoff/pending``.
      - The captured duty has about 8 ps of margin at the slow corner and is
        never checked with mismatch or at skewed corners.
      - The ring's skew buffer copies the flip-flop's D path, so its skew
-       follows the sampler at every NMOS and PMOS corner. A duty trim is
-       not built.
-     - ``duty`` row at tt, slow and fast. Runs outside CI: 16 mismatch
-       samples at tt gave 48.59 % to 51.42 %, sf at 1.62 V and 0 C gave
-       52.09 % (open), fs at 1.98 V and 70 C gave 48.73 %.
+       follows the sampler at every NMOS and PMOS corner, and its
+       pull-downs centre the duty between sf and fs.
+     - ``duty`` row at tt, slow and fast, ``duty_mismatch`` row over 16
+       samples at tt (48.70 % to 51.24 % when it was added), and the sf and
+       fs points of ``make crossings`` (51.66 % and 48.53 %). Fixed by F4.
    * - C4
      - medium
      - A late controller clock can take RAW while the sampler is still
@@ -164,3 +164,54 @@ is not built yet names the part and stands in ``signoff/pending``.
        edge; without it no figure stands and the row fails.
      - ``idle`` bench. The same deck with its wake cut to 0.45 us printed the
        failed edge measure and no idle figure (run by hand, outside CI).
+   * - F3
+     - low
+     - The duty script read its waveform file and found crossings with its
+       own copies of the shared reader, so a fix in one would miss the other.
+     - ``trng/duty.py`` reads through ``trng/waves.py``.
+     - ``tests/test_duty.py`` (a missing column and time running back
+       fail).
+   * - F4
+     - medium
+     - The captured duty was 52.09 % at sf, 1.62 V, 0 C, and with mismatch
+       at tt it spread from 48.59 % to 51.42 %, so the two together left
+       the 48 % to 52 % window.
+     - The skew buffer's pull-downs widened from 0.45 um to 0.48 um, which
+       centres sf against fs (design notes, Captured duty at the skewed
+       corners).
+     - ``duty_mismatch`` row (16 samples at tt) and ``make crossings``.
+   * - F5
+     - medium
+     - No bench ran at the crossings that the ranges allow (slow transistors
+       with low passives, fast at low supply, sf and fs), where a block can
+       fail that passes at the three corners.
+     - ``make crossings`` runs comp, thresh, duty, jitter and the period at
+       ten crossings and writes ``doc/crossings.rst``. Its failures were
+       mended and are kept in ``signoff/trng_crossings.toml``.
+     - ``signoff/trng_crossings.toml`` in CI; ``make crossings`` outside it.
+   * - F6
+     - medium
+     - Nothing showed whether the comparator's offset or the threshold
+       swing sets the period under mismatch.
+     - The comp bench prints the swing and a replica's offset at each trip
+       point; only their difference adds to the swing.
+     - ``comp`` bench, and 16 samples at tt recorded in the design notes.
+   * - D3
+     - medium
+     - Drawn as one flat cell, the core would leave the jitter bench no
+       comparator and threshold network to hold open for .noise, and the
+       comparator fault, a patch on its schematic, would reach no simulated
+       netlist.
+     - The core is drawn as three leaves (pump with C1, thresholds,
+       comparator with its buffers) by ``layout/trng_josc.py``; trng_josc
+       joins them as a schematic. The comparator fault is planted in the
+       layout script.
+     - ``signoff/trng_josc.toml`` (DRC, LVS, a row on each leaf) and every
+       bench of ``signoff/trng.toml`` on the extracted leaves.
+   * - F7
+     - medium
+     - A slip in the layout script, such as a gate line that stops one
+       mirror unit short, would leave a unit floating.
+     - LVS of each leaf against its schematic.
+     - Fault ``tests/faults/pump_gate_line_short.patch``, caught by LVS.
+

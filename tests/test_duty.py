@@ -153,8 +153,8 @@ def test_missing_folder_variable(monkeypatch, capsys):
 
 
 def test_wrong_columns(tmp_path, skewed_waves):
-    path = write_waves(tmp_path, skewed_waves, header="time v(ring) v(en) v(clk) v(q) i(vring) v(vddr_ring)")
-    with pytest.raises(duty.DutyError, match="columns"):
+    path = write_waves(tmp_path, skewed_waves, header="time v(en) v(ring) v(clk) v(qn) i(vring) v(vddr_ring)")
+    with pytest.raises(duty.DutyError, match="column v\\(q\\)"):
         duty.read_waves(path)
 
 

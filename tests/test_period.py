@@ -30,3 +30,11 @@ def test_deck_sets_the_trim_bits_and_stages():
     assert ".param t_en=50n trim0=0 trim1=1 trim2=1 trim3=0" in text
     assert "option temp=0.0" in text and "alterparam vdd=1.62" in text
     assert text.index(".temp 27.0") < text.index("option temp=0.0")
+
+
+def test_second_stage_temperature_survives_the_reset():
+    text = deck("h.spice", "n.spice", 7, [(27.0, 1.8), (70.0, 1.98)])
+    lines = text.splitlines()
+    reset = lines.index("reset")
+    assert lines.index("option temp=70.0") > reset
+    assert lines.index("alterparam vdd=1.98") < reset

@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+from . import waves
+
 COLUMNS = ("time", "v(en)", "v(ring)", "v(clk)", "v(q)", "i(vring)", "v(vddr_ring)")
 MIN_PHASES = 100
 MAX_GAP = 0.02
@@ -18,30 +20,10 @@ class DutyError(Exception):
 
 
 def read_waves(path):
-    with open(path) as handle:
-        header = handle.readline().split()
-        if tuple(header) != COLUMNS:
-            raise DutyError(f"{path}: expected columns {' '.join(COLUMNS)}, found {' '.join(header)}")
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise DutyError(f"{path}: unreadable data ({error})") from error
-    if data.shape[0] < 2 or data.shape[1] != len(COLUMNS):
-        raise DutyError(f"{path}: expected {len(COLUMNS)} columns and several rows")
-    if not np.all(np.isfinite(data)):
-        raise DutyError(f"{path}: values that are not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise DutyError(f"{path}: time does not increase")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
-
-
-def crossings(time, wave, level, rising=True):
-    if not rising:
-        wave, level = -wave, -level
-    above = wave >= level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    try:
+        return waves.load(path, COLUMNS[1:])
+    except ValueError as error:
+        raise DutyError(f"unreadable waveforms: {error}") from error
 
 
 def midlevel(wave, name):
@@ -63,8 +45,8 @@ def average(time, wave, start, stop):
 
 def sample_phases(time, ring, clock, q, supply):
     """Ring phase and captured bit at each clock edge but the last."""
-    ring_edges = crossings(time, ring, midlevel(ring, "RING"))
-    clock_edges = crossings(time, clock, midlevel(clock, "CLK"))
+    ring_edges = waves.crossings(time, ring, midlevel(ring, "RING"))
+    clock_edges = waves.crossings(time, clock, midlevel(clock, "CLK"))
     if len(clock_edges) < 2:
         raise DutyError("fewer than two clock edges")
 
@@ -110,22 +92,22 @@ def captured_duty(phases, bits):
     return float(np.sum(weights[bits[order]]))
 
 
-def ring_figures(waves):
+def ring_figures(columns):
     """Ring period, enabled power and disabled current."""
-    time = waves["time"]
-    current = waves["i(vring)"]
-    enable = crossings(time, waves["v(en)"], midlevel(waves["v(en)"], "EN"))
+    time = columns["time"]
+    current = columns["i(vring)"]
+    enable = waves.crossings(time, columns["v(en)"], midlevel(columns["v(en)"], "EN"))
     if len(enable) != 1:
         raise DutyError(f"EN rises {len(enable)} times, once expected")
     idle = average(time, current, 0.4 * enable[0], 0.9 * enable[0])
 
     # average over whole ring periods once settled
-    edges = crossings(time, waves["v(ring)"], midlevel(waves["v(ring)"], "RING"))
+    edges = waves.crossings(time, columns["v(ring)"], midlevel(columns["v(ring)"], "RING"))
     edges = edges[edges > enable[0]][SETTLING_PERIODS:]
     if len(edges) < 2:
         raise DutyError("the ring does not oscillate after enable")
     period = (edges[-1] - edges[0]) / (len(edges) - 1)
-    power = average(time, current * waves["v(vddr_ring)"], edges[0], edges[-1])
+    power = average(time, current * columns["v(vddr_ring)"], edges[0], edges[-1])
     return period, power, idle
 
 
@@ -137,13 +119,13 @@ def main():
     path = os.path.join(folder, "duty.txt")
     try:
         print(f"duty: reading {path}")
-        waves = read_waves(path)
-        supply = np.mean(waves["v(vddr_ring)"])
-        phases, bits = sample_phases(waves["time"], waves["v(ring)"], waves["v(clk)"],
-                                     waves["v(q)"], supply)
+        columns = read_waves(path)
+        supply = np.mean(columns["v(vddr_ring)"])
+        phases, bits = sample_phases(columns["time"], columns["v(ring)"], columns["v(clk)"],
+                                     columns["v(q)"], supply)
         print(f"duty: {len(phases)} clock phases, {np.count_nonzero(bits)} captured ones")
         duty = captured_duty(phases, bits)
-        period, power, idle = ring_figures(waves)
+        period, power, idle = ring_figures(columns)
     except (OSError, DutyError) as error:
         print(f"duty: {error}", file=sys.stderr)
         return 1

@@ -12,18 +12,18 @@ from pathlib import Path
 from . import ngspice, trim
 
 TARGET_NS = 100.0
-# The search starts at the code that the process's nominal sample needs (tt 7,
-# ss 4, ff 13 in the period runs of the design notes) and jumps by the tt
-# table's change per code (72.6 ns at code 0 to 128.8 ns at code 15). The start
-# sets only how many codes are simulated, not the code found.
-TRIM_START = {"tt": 7, "ss": 4, "ff": 13}
-TRIM_STEP_NS = 3.7
+# The search starts at the code that the process's nominal sample needs (tt 6,
+# ss 2, ff 11 with the extracted core) and jumps by the change per code near
+# 100 ns (3.1 ns to 3.6 ns at tt). The start sets only how many codes are
+# simulated, not the code found.
+TRIM_START = {"tt": 6, "ss": 2, "ff": 11}
+TRIM_STEP_NS = 3.3
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
-FIRST_EDGE, LAST_EDGE = 2, 5
-# Edge 5 comes 0.96 us after the start at code 7 on the slow corner (115 ns a
-# period); 1.1 us holds five edges for periods up to about 140 ns.
-STOP_US = 1.1
+FIRST_EDGE, LAST_EDGE = 2, 4
+# The first edge comes about 0.45 us after the start, so 1.05 us holds four
+# edges for periods up to about 200 ns (ff at 1.62 V with passives high needs 160 ns).
+STOP_US = 1.05
 
 
 def deck(header, netlist, code, stages):
@@ -44,7 +44,8 @@ def deck(header, netlist, code, stages):
     ]
     for index, (temp, vdd) in enumerate(stages):
         if index:
-            lines += [f"option temp={temp}", f"alterparam vdd={vdd}", f"alterparam vddr={vdd}", "reset"]
+            # reset reloads .temp, so the temperature is set after it
+            lines += [f"alterparam vdd={vdd}", f"alterparam vddr={vdd}", "reset", f"option temp={temp}"]
         lines += [
             f"tran 0.2n {STOP_US}u",
             *(f"meas tran edge{index}_{edge} when v(CK_SLOW)={vdd / 2} rise={edge}" for edge in range(FIRST_EDGE, LAST_EDGE + 1)),

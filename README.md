@@ -79,6 +79,8 @@ project.
 | Icarus Verilog 13 | The controller model for `d_cosim` and the controller tests |
 | sky130A PDK under `$PDK_ROOT` | Device models and `sky130_fd_sc_hd` cells |
 | Python 3.11 with pip | The measurement code; `numpy` and `pytest` come from PyPI |
+| KLayout 0.30 Python module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`) | `make layout` draws the core's three leaves into `build/gds` |
+| Magic and netgen with the sky130A tech files | DRC, LVS and extraction, run by `signoff` |
 
 Two commands do all the set-up on a fresh machine:
 
@@ -87,9 +89,11 @@ make run     # whole circuit at typical with the default settings: prints the re
 make test    # builds the controller model and passes the unit tests
 ```
 
-`.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every
-configuration in `signoff/`, prints `signoff/pending`, and prints its own wall
-time and the CPU time of everything it ran.
+`.ci/run` installs what it uses, runs `make test`, draws the layout with
+`make layout`, runs `signoff run` on every configuration in `signoff/`, prints
+`signoff/pending`, and prints its own wall time and the CPU time of everything
+it ran. `make crossings` runs each block's shortest bench at the crossings of
+the ranges that CI does not cover (see `doc/crossings.rst`).
 
 ## Ports
 
@@ -141,7 +145,7 @@ mirrors. R2 is trimmed in 16 steps from 0.70 to 1.38 of its nominal value.
 Every bench drives EN from a kit inverter, feeds the supplies through 10 Ohm
 with 10 pF of on-chip decoupling, takes IREF from a long-channel PMOS mirror, and
 loads each block with its next stage. The whole-circuit benches run the trim code
-that the period search finds at typical (7). A noiseless transient moves the
+that the period search finds at typical (6). A noiseless transient moves the
 sampled phase by a fixed step eps = |T/T_r - round(T/T_r)| each period, so the
 toggling and rate figures depend on eps, which both benches print.
 
