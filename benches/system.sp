@@ -6,9 +6,9 @@ Whole circuit, decimation 1, one wake
 
 * one wake from power-up, long enough for 128 periods after the first bit
 * The stop follows the supply, since the period is longest at the low one
-* (107 ns at slow, 100 ns at typical, 90 ns at fast).
+* (104 ns at slow, 100 ns at typical, 93 ns at fast at trim code 6).
 .param t_en1=50n
-.param t_stop={vdd < 1.7 ? 16.6u : (vdd > 1.9 ? 14u : 15.8u)}
+.param t_stop={vdd < 1.7 ? 16.1u : (vdd > 1.9 ? 14.3u : 15.3u)}
 ven_n en_n 0 pwl(0 {vdd} {t_en1} {vdd} {t_en1+0.1n} 0)
 
 .include benches/common/whole.inc

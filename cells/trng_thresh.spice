@@ -21,7 +21,7 @@ xr1d r1c r1d VSSA sky130_fd_pr__res_high_po_0p35 l=13.27
 xr1e r1d r1e VSSA sky130_fd_pr__res_high_po_0p35 l=13.27
 xr1f r1e VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=13.27
 
-* R2 base, 14 kOhm, 0.70 of 25 kOhm less the four closed bypass switches
+* R2 base, 0.70 of 25 kOhm less the four closed bypass switches
 xr2b vth t3 VSSA sky130_fd_pr__res_high_po_0p35 l=11.97
 
 * R2 trim segments from 1.9 kOhm units, twice the step

@@ -58,7 +58,7 @@ The copy of the core used for the noise analysis now has an ideal supply, and
 vth shows its expected 45 MHz pole.
 
 Idle current of 189 nA at the fast corner
-----------------------------------------
+-----------------------------------------
 The first idle run at ff, 1.98 V, 70 C drew 189 nA from VDDA, against a limit
 of 200 nA. Minimum-length logic in the pump, the threshold trim decoders and
 the CK_SLOW buffer leaked through its off devices, with the pump at 21 nA and
@@ -125,7 +125,7 @@ figure                         trtol 1, 0.1 ns    xtrtol 7, 0.05 ns
 CPU time                       633 s              348 s
 slow period                    98.602 ns          98.611 ns
 rate                           1.01419 Mb/s       1.01409 Mb/s
-first released bit            2.0603 us          2.0607 us
+first released bit             2.0603 us          2.0607 us
 ring period                    1149.9 ps          1156.0 ps
 phase step eps                 0.252              0.301
 =============================  =================  ===================
@@ -152,6 +152,22 @@ figures in every row). The
 costliest runs are the system bench (534 s to 547 s at each corner), system_d10
 (355 s at tt), the period search (920 s over 51 runs) and wakes (144 s to 169 s
 a corner).
+
+CI with the extracted core
+--------------------------
+Extraction itself costs little: removing every extracted capacitor from the
+power bench, or putting plain resistors in place of the 0.35 um strips, left
+its run time unchanged. The time follows the transistor count, which the drawn
+units raised from 145 to 237 in the whole-circuit decks, so the power bench
+took 90 s instead of 54 s and the system bench 1012 s instead of 534 s at tt.
+The fourth comparator design cut the count by 27 (power bench 73 s). The duty
+row over 16 mismatch samples adds about 20 minutes of CPU. A duty sweep clocked
+at one ring period instead of two would halve it, but it moved the duty at tt
+by 0.46 %, so the sweep keeps its two periods. CI on a clean clone then took
+1013 s on 8 cores and 111.0 minutes of CPU. That is within 20 minutes of wall
+time and the 120 minutes of CPU that a 2-core machine can land, but over the
+90 minutes of CPU that the project's CI budget sets, so it stands in
+``signoff/pending``.
 
 Comparator
 ----------
@@ -187,6 +203,36 @@ must be crossed at 2 mV/ns first. Its local reference now takes 6 uA from a
 W = 12 um copy of the 4 uA source, which raises every stage current by half:
 t_dU at slow is 2.29 ns, and the comparator draws 152 uW at typical, a little
 over the plan's 150 uW share (the whole IP draws 342 uW).
+
+Comparator delay after extraction (unmet)
+-----------------------------------------
+The comparator meets its 2.5 ns rows on the schematic, but the wiring of the
+drawn cell adds 1.1 ns to 2 ns. Four designs were drawn and run by the comp
+bench on the extracted leaves (``signoff sim signoff/trng.toml comp``), upper
+and lower crossing in ns. The fourth has 61 transistors instead of 88, each pair
+on one diffusion, and x1 in a compact group:
+
+=====================================================  =============  =============  =============
+design                                                 tt             slow           fast
+=====================================================  =============  =============  =============
+1. first drawing, 6 uA reference, 46 kOhm loads        3.82 / 3.56    4.38 / 3.76    3.40 / 3.93
+2. six 2 um reference units, tails of 4 um units       2.72 / 2.46    3.50 / 2.63    1.91 / 3.00
+3. narrower well, output stage that tracks x1          2.92 / 2.85    2.94 / 3.19    3.04 / 2.48
+4. 61 transistors, pairs on shared diffusions          2.65 / 2.56    2.65 / 2.88    2.80 / 2.29
+=====================================================  =============  =============  =============
+
+On the schematic the fourth design gives 1.54 / 1.49 ns at tt and at most
+1.72 ns. Removing the extracted capacitance of one group of nets at a time
+showed where the rest goes: x1, x2 and p3 0.5 ns (x2 about 0.12 ns a fF), the
+e loads 0.25 ns, the d loads 0.18 ns, the mirrors 0.14 ns, the buffers 0.09 ns.
+In the third design, x1 balanced at the p3 level while the first output
+inverter tripped near 0.46 of the supply, which gave +0.8 mV of offset at slow
+and -1.3 mV at fast; the first output pair now copies the x1 mirror, which
+leaves -0.19 mV and +0.47 mV. The comparator draws 257 uW at tt and the IP
+447 uW, under the 600 uW limit. Both delay rows stay in ``signoff/pending``
+with these figures. The next steps would be the output pair's size against
+x2, shields between d1 and d2 and between e1 and e2, or more current within
+the power limit.
 
 Captured duty at the skewed corners
 -----------------------------------
@@ -242,6 +288,23 @@ at their own trip points with a huge gain, and the extracted coupling from
 those nodes back to the first two stages set the small-signal response. The
 slow feedback loop now closes on e2 - e1, so the later stages rest at a rail.
 On the schematic both ways give 871 ps at tt.
+
+Offset against swing under mismatch
+-----------------------------------
+The comp bench was run over 16 mismatch samples at tt (``signoff sim
+signoff/trng.toml comp --corner tt --samples 16``, trim code 8, extracted
+core). The period spread over 100.3 ns to 112.9 ns (sigma 3.0 ns) and the swing
+at the crossings over 80.1 mV to 98.4 mV (sigma 5.2 mV), with a correlation of
+-0.38 between them, so over these samples the period does not follow the swing
+alone: the pump currents and C1 carry mismatch of their own. The replica's
+operating point took several minutes a sample with mismatch, and of the 11
+samples that finished it, 3 settled at both trip points, with offsets of
+-0.81 and -0.53 mV, 8.31 and 8.27 mV, and 0.63 and 0.88 mV. Their difference,
+the only part that reaches the period, is at most 0.28 mV against the 5.2 mV
+sigma of the swing, so the offset does not set the period. That the swing does
+is not shown by this run. The delay figures of the mismatch samples
+(0.5 ns to 111 ns) are not delays: an offset of a few mV moves the trip
+before the ramp reaches vth, and the measure then finds the next crossing.
 
 Replica offset in the comp bench
 --------------------------------

@@ -155,7 +155,8 @@ is not built yet names the part and stands in ``signoff/pending``.
      - XSPICE decks at ``xtrtol=7`` with a 0.05 ns step, and a period search
        that starts at the process's code (design notes, CI over its budget).
      - ``.ci/run`` prints wall and CPU time: 698 s and 67.1 minutes on a
-       clean clone.
+       clean clone before the core was drawn, 1013 s and 111.0 minutes with
+       the extracted core and the 16-sample duty row.
    * - F2
      - medium
      - The idle bench's edge measure fed nothing, so a core that never woke
@@ -195,7 +196,10 @@ is not built yet names the part and stands in ``signoff/pending``.
        swing sets the period under mismatch.
      - The comp bench prints the swing and a replica's offset at each trip
        point; only their difference adds to the swing.
-     - ``comp`` bench, and 16 samples at tt recorded in the design notes.
+     - ``comp`` bench at every corner. Over 16 samples at tt (design
+       notes, Offset against swing under mismatch) the offsets' difference
+       stayed under 0.28 mV in the 3 samples whose replica settled, but the
+       period did not track the swing, so this case is only partly closed.
    * - D3
      - medium
      - Drawn as one flat cell, the core would leave the jitter bench no

@@ -76,11 +76,10 @@ def main(argv):
     except (OSError, ValueError, KeyError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
-    netlists = sorted({netlist for _, netlist in values.values()})
     rows = limits(".")
     missed = sum(1 for (name, _), (value, _) in values.items() if verdict(value, *rows[name][:2]) == "missed")
     Path(output).write_text(text + "\n")
-    print(f"crossings: {len(values)} figures from {', '.join(netlists)} netlists, {missed} missed, table in {output}")
+    print(f"crossings: {len(values)} figures, {missed} missed, table in {output}")
     return 0
 
 

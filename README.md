@@ -22,50 +22,98 @@ enough jitter has built up since enable and then releases every D-th sample.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet) and from one
-`signoff run` of `signoff/trng.toml` in `.ci/run` on a clean clone (signoff
-1.6c, 698 s of wall time on 8 cores and 67.1 minutes of CPU in all). The worst corner is given where a row runs at several; the corners
-are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and MIM high) and fast
-(ff, 1.98 V, 70 C, resistors and MIM low).
+The oscillator core is simulated as drawn and extracted (three leaves with
+their wiring capacitance, see Layout); the bias cell, the ring, the sampler and
+the controller are schematics. The extracted figures come from one `signoff
+run` of `signoff/trng.toml` in `.ci/run` on a clean clone (signoff 1.6c,
+1013 s of wall time on 8 cores and 111.0 minutes of CPU in all). The schematic
+figures beside them, given where the two differ by more than 1 %, come from
+`signoff sim signoff/trng.toml ... --schematic --samples 0`. The worst corner is
+given where a row runs at several; the corners are tt (1.8 V, 27 C), slow (ss,
+1.62 V, 0 C, resistors and MIM high) and fast (ff, 1.98 V, 70 C, resistors and
+MIM low).
 
-| Row | Limit | Result | Worst at | Source |
+| Row | Limit | Extracted | Schematic | Worst at |
 |---|---|---|---|---|
-| period (10 MHz setting) | 75 to 125 ns | 94.8 to 102.5 ns (codes 4, 7, 13) | slow | schematic |
-| period with mismatch, 16 samples | 75 to 125 ns | 88.7 to 103.9 ns | slow | schematic |
-| jitter, white, both crossings | at least 150 ps | 876 ps (an estimate from .noise) | fast | schematic |
-| startup, enable to first CK_SLOW edge | at most 1000 ns | 452 ns | slow | schematic |
-| toggling, RAW over 128 periods | at least 2 | 14 transitions (eps 0.033) | fast | schematic |
-| rate at default settings | 0.9 to 1.1 Mb/s | 1.014 Mb/s | tt only | schematic |
-| enable to first released bit | at most 5 us | 2.26 us | slow | schematic |
-| disabled current, VDDA + VDDR + IREF | at most 200 nA | 3.1 nA | fast | schematic |
-| enabled power | at most 600 uW | 343 uW | tt only | schematic |
+| period (10 MHz setting) | 75 to 125 ns | 89.6 to 105.7 ns (codes 6, 3, 11) | 90.6 to 103.7 ns (codes 9, 5, 15) | slow |
+| period with mismatch, 16 samples | 75 to 125 ns | 86.0 to 107.8 ns | not run | slow |
+| jitter, white, both crossings | at least 150 ps | 754 ps (an estimate from .noise) | 840 ps | fast |
+| startup, enable to first CK_SLOW edge | at most 1000 ns | 434 ns | 410 ns | slow |
+| toggling, RAW over 128 periods | at least 2 | 41 transitions (eps 0.16) | 42 | tt |
+| rate at default settings | 0.9 to 1.1 Mb/s | 1.003 Mb/s | 1.121 Mb/s at the same code 6 | tt only |
+| enable to first released bit | at most 5 us | 2.21 us | 2.03 us | slow |
+| disabled current, VDDA + VDDR + IREF | at most 200 nA | 47.8 nA | 45.5 nA | fast |
+| enabled power | at most 600 uW | 448 uW | | tt only |
 | min-entropy at decimation 10 | at least 0.9 bit | not built yet | | model |
 | model period against the circuit | within 3 % | not built yet | | model |
 | controller bench, reset, flow | | not built yet | | |
 
+The whole-circuit benches run trim code 6, the code that the period search
+finds for the extracted core at typical; the schematic core would take code 9,
+which is why its rate differs.
+
 The project's own rows, from the review of the plan:
 
-| Row | Limit | Result | Worst at |
-|---|---|---|---|
-| captured duty d | 48 % to 52 % | 49.58 % to 50.36 % | slow |
-| vth settling time constant | at most 8 ns | 4.93 ns | tt |
-| comparator delay, upper crossing | at most 2.5 ns | 2.24 ns | slow |
-| comparator delay, lower crossing | at most 2.5 ns | 1.93 ns | fast |
-| comparator tail headroom | at least 250 mV | 452 mV | slow |
-| first edge after a disable mid-ramp, against the first wake | at most 20 ns | 8.8 ns | slow |
-| edges to the first bit after a 20 ns drop of EN | exactly 18 | 18 | all |
+| Row | Limit | Extracted | Schematic | Worst at |
+|---|---|---|---|---|
+| captured duty d | 48 % to 52 % | 49.20 % to 50.42 % (ring and sampler only) | | slow |
+| captured duty, 16 mismatch samples | 48 % to 52 % | 48.70 % to 51.24 % (ring and sampler only) | | tt only |
+| vth settling time constant | at most 8 ns | 5.08 ns | 4.60 ns | fast |
+| comparator delay, upper crossing | at most 2.5 ns | 2.80 ns, unmet | 1.72 ns | fast |
+| comparator delay, lower crossing | at most 2.5 ns | 2.88 ns, unmet | 1.71 ns | slow |
+| comparator tail headroom | at least 250 mV | 475 mV | | slow |
+| first edge after a disable mid-ramp, against the first wake | at most 20 ns | 9.2 ns | 8.8 ns | tt |
+| edges to the first bit after a 20 ns drop of EN | exactly 18 | 18 | 18 | all |
 
-The whole circuit runs at the ring period of 1.16 ns at tt (1.64 ns at slow,
+The comparator's delays miss their rows after extraction: its wiring adds
+about 1.1 ns to delays of at most 1.72 ns on the schematic. Four designs were
+drawn (design notes, Comparator delay after extraction), and both rows stay in
+`signoff/pending` with these figures. The drawn core's own configuration,
+`signoff/trng_josc.toml`, has zero DRC errors in both decks, an LVS match for
+each leaf, and its pump and threshold rows met at every corner; its comparator
+rows miss in the same way.
+
+The whole circuit runs at the ring period of 1.16 ns at tt (1.65 ns at slow,
 0.92 ns at fast). A transient is noiseless, so the count of RAW transitions
-follows the phase step eps = frac(T/T_r) of each corner (0.30 at tt, 0.17 at
-slow, 0.033 at fast), not the jitter. The planted fault (the comparator's reference drawn 1.2 um wide instead of
-12 um) fails the comparator-delay row, as it must. CI ends with `SIGNOFF OPEN`,
-because the rows that are not built yet stand in `signoff/pending`.
+follows the phase step eps = frac(T/T_r) of each corner (0.16 at tt, 0.22 at
+slow, 0.32 at fast), not the jitter. Two planted faults are patches on the
+layout script, and LVS catches both: the comparator's reference units drawn
+0.5 um wide instead of 2 um, and the pump's gate line stopping one mirror unit
+short. CI ends with `SIGNOFF OPEN`, because the rows that are not built yet or
+not met stand in `signoff/pending`. The runs at the crossings of the ranges
+that CI does not cover are in `doc/crossings.rst`.
 
 ![Ramp, threshold and CK_SLOW at typical](doc/core_waveforms.png)
 
 The plot is drawn by `doc/plot_core.py` (`make plots`) from the thresh bench at
 typical.
+
+## Layout
+
+The oscillator core is drawn as three leaves by `layout/trng_josc.py` (`make
+layout`, into `build/gds`), from layers, with the primitives of
+`layout/devices.py`. trng_josc stays a schematic that joins them, with estimated
+loads on the four nets between the leaves (ramp 20 fF, vth 3 fF, dir and
+CK_SLOW 10 fF each). The bias cell, the ring and the controller are not drawn.
+`signoff run signoff/trng_josc.toml` checks each leaf with the kit's KLayout
+deck and Magic's rules, matches it with netgen, extracts its wiring
+capacitance, and runs one bench on each leaf alone at tt, slow and fast.
+
+| Leaf | Contents | Area | Extracted wiring |
+|---|---|---|---|
+| trng_pump | I_S1 and I_S2 as 2 um units with a dummy at each row end, switches, dump devices, C1 (2 pF MIM, bottom plate on VSSA) | 1742 um2 | 176 fF |
+| trng_thresh | I_S3 units with dummies, R1 and R2 as 0.35 um strips side by side with dummy strips, trim switches, SW3, C_th | 899 um2 | 68 fF |
+| trng_comp | input pairs on shared diffusions in common centroid with dummies, interleaved load strips with dummy strips, output stage, dir and CK_SLOW buffers | 1262 um2 | 183 fF |
+
+Every NMOS group has a p-tap guard ring and every PMOS group an n-tap ring in
+its well. Every device gated by the bias lines vbp and vbpc is a W = 2 um unit,
+because the kit's models are binned by width. Each schematic lists the drawn
+fingers as repeated units, so the schematic and the extracted netlist hold the
+same devices.
+
+![The three leaves: pump with C1, thresholds, comparator](doc/trng_josc_layout.png)
+
+The picture is drawn by `doc/plot_layout.py` (`make plots`).
 
 ## Getting started
 
@@ -140,7 +188,8 @@ mirrors. R2 is trimmed in 16 steps from 0.70 to 1.38 of its nominal value.
 | power | whole circuit enabled | `p_uw` |
 | duty | phase sweep of ring and sampler over one ring period | `duty_pct`, `tr_ps` |
 | thresh | threshold settling and the swing at the crossing instants | `tau_ns`, `swing_cross_mv` |
-| comp | comparator delays at the real ramp slope and the tail's headroom | `t_du_ns`, `t_dl_ns`, `vsd_tail_mv` |
+| comp | comparator delays at the real ramp slope, the tail's headroom, the swing at the crossings and a replica's offset at each trip point | `t_du_ns`, `t_dl_ns`, `vsd_tail_mv`, `swing_mv`, `offset_upper_mv`, `offset_lower_mv` |
+| blocks/pump, blocks/thresh, blocks/comp | each leaf alone with the bias cell, in `signoff/trng_josc.toml`: ramp slopes on C1, vth settling, comparator delays against an ideal 2 mV/ns ramp | `slope_up_v_per_us`, `slope_down_v_per_us`, `tau_ns`, `t_du_ns`, `t_dl_ns` |
 
 Every bench drives EN from a kit inverter, feeds the supplies through 10 Ohm
 with 10 pF of on-chip decoupling, takes IREF from a long-channel PMOS mirror, and
