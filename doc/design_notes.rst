@@ -164,7 +164,7 @@ The fourth comparator design cut the count by 27 (power bench 73 s). The duty
 row over 16 mismatch samples adds about 20 minutes of CPU. A duty sweep clocked
 at one ring period instead of two would halve it, but it moved the duty at tt
 by 0.46 %, so the sweep keeps its two periods. CI on a clean clone then took
-1013 s on 8 cores and 111.0 minutes of CPU. That is within 20 minutes of wall
+937 s on 8 cores and 103.7 minutes of CPU. That is within 20 minutes of wall
 time and the 120 minutes of CPU that a 2-core machine can land, but over the
 90 minutes of CPU that the project's CI budget sets, so it stands in
 ``signoff/pending``.

@@ -155,7 +155,7 @@ is not built yet names the part and stands in ``signoff/pending``.
      - XSPICE decks at ``xtrtol=7`` with a 0.05 ns step, and a period search
        that starts at the process's code (design notes, CI over its budget).
      - ``.ci/run`` prints wall and CPU time: 698 s and 67.1 minutes on a
-       clean clone before the core was drawn, 1013 s and 111.0 minutes with
+       clean clone before the core was drawn, 937 s and 103.7 minutes with
        the extracted core and the 16-sample duty row.
    * - F2
      - medium
