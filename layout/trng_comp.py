@@ -149,6 +149,17 @@ def gate_drop(canvas, bar, level):
     canvas.via("met1", "met2", Box(bar.x0, level - 0.16, bar.x1, level + 0.16))
 
 
+def pair_gates(canvas, devices):
+    """Drop the inner units' gates of an A B B A row to GATE_HI and the outer ones' to GATE_LO."""
+    outer = [devices[0]["gate"], devices[3]["gate"]]
+    inner = [devices[1]["gate"], devices[2]["gate"]]
+    for bar in inner:
+        gate_drop(canvas, bar, GATE_HI)
+    for bar in outer:
+        gate_drop(canvas, bar, GATE_LO)
+    return inner, outer
+
+
 def dummy(canvas, x):
     """A shorted lvt unit of the input pair, tied down to the VDDA rail on met1."""
     unit = canvas.mos(x, ROW_B, "p", 4, 0.35, 1, "lvt", "bottom")
@@ -229,22 +240,12 @@ def draw(layout):
     track(canvas, DRAIN_B, [d2_x, i_strips[2].cx], SIGNAL)
     jump(canvas, d1_x, DRAIN_A, GATE_HI)
     jump(canvas, d2_x, DRAIN_B, GATE_LO)
-    outer = [h_devices[0]["gate"], h_devices[3]["gate"]]
-    inner = [h_devices[1]["gate"], h_devices[2]["gate"]]
-    for bar in inner:
-        gate_drop(canvas, bar, GATE_HI)
-    for bar in outer:
-        gate_drop(canvas, bar, GATE_LO)
+    inner, outer = pair_gates(canvas, h_devices)
     track(canvas, GATE_HI, [inner[0].cx, d1_x], SIGNAL)
     track(canvas, GATE_LO, [outer[0].cx, d2_x], SIGNAL)
 
     # join the input gates, inp on the outer units and inn on the inner ones
-    outer = [i_devices[0]["gate"], i_devices[3]["gate"]]
-    inner = [i_devices[1]["gate"], i_devices[2]["gate"]]
-    for bar in inner:
-        gate_drop(canvas, bar, GATE_HI)
-    for bar in outer:
-        gate_drop(canvas, bar, GATE_LO)
+    inner, outer = pair_gates(canvas, i_devices)
     track(canvas, GATE_HI, [bar.cx for bar in inner])
     track(canvas, GATE_LO, [bar.cx for bar in outer])
     canvas.label("met2", "inn", inner[0].cx, GATE_HI)

@@ -81,6 +81,13 @@ def draw(layout):
     def connect(strip, y):
         tracks.setdefault(round(y, 3), []).append(drop(canvas, strip, y))
 
+    def tie_dummies(left, right, y_base, y_cascode, plates):
+        """Join the end dummies' plates to the ring sides and the ring to the rail track."""
+        canvas.rect("met1", left.x0, y_base, plates[0].x0, y_base + 2)
+        canvas.rect("met1", plates[3].x1, y_cascode, right.x1, y_cascode + 2)
+        for side in (left, right):
+            connect(side, y_base + 1)
+
     def rise(x, ys):
         riser(canvas, x, ys)
         for y in ys:
@@ -94,10 +101,7 @@ def draw(layout):
     # draw I_S2, units below and cascodes above
     y_a, y_b = 1.5, 4.1
     bases, cascodes, links, plates, lines = stack(canvas, "n", y_a, y_b, 2, 1)
-    canvas.rect("met1", nleft.x0, y_a, plates[0].x0, y_a + 2)
-    canvas.rect("met1", plates[3].x1, y_b, nright.x1, y_b + 2)
-    for side in (nleft, nright):
-        connect(side, y_a + 1)
+    tie_dummies(nleft, nright, y_a, y_b, plates)
     for unit in range(1, 5):
         connect(bases[unit]["sd"][0], y_a + 1)
         connect(cascodes[unit]["sd"][1], y_b + 1)
@@ -107,10 +111,7 @@ def draw(layout):
     # draw I_S1, cascodes below and units above
     y_p1, y_p2 = 22.7, 25.3
     bases, cascodes, links, plates, lines = stack(canvas, "p", y_p2, y_p1, 1, 0.5)
-    canvas.rect("met1", pleft.x0, y_p2, plates[0].x0, y_p2 + 2)
-    canvas.rect("met1", plates[3].x1, y_p1, pright.x1, y_p1 + 2)
-    for side in (pleft, pright):
-        connect(side, y_p2 + 1)
+    tie_dummies(pleft, pright, y_p2, y_p1, plates)
     for unit in range(1, 5):
         connect(bases[unit]["sd"][0], y_p2 + 1)
         connect(links[unit], y_p1 + 2.3)
