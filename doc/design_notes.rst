@@ -323,6 +323,27 @@ corner's supply, the slow and fast period rows of earlier CI runs included.
 The temperature is now set after the reset, and the log reads TEMP = 0 there
 (99.07 ns at tt, 0 C against 101.24 ns at 27 C).
 
+Period search short of edges at ff with high passives
+-----------------------------------------------------
+Cut to 0.95 us to save CPU, each period-search run held four CK_SLOW edges for
+periods up to about 165 ns. At ff, 70 C with the resistors and MIM high the
+search's first code gave about 160 ns, the fourth edge never came, and the
+bench stopped. Each run now lasts 1.05 us (periods up to about 200 ns), and
+both crossings are rows of ``signoff/trng_crossings.toml``.
+
+Layout primitives
+-----------------
+Three faults of ``layout/devices.py`` showed up in the first drawings of the
+leaves. The MIM's via3 array reached 0.2 um past its intended box, leaving
+0.005 um of top plate around the outer cuts (m4.3). Cut arrays centred on a box
+whose centre was off the 0.005 um grid came out 0.165 or 0.175 um wide after
+each edge was snapped (licon.1, mcon). A guard ring's end contacts could keep
+only 0.06 um of tap along the strip (licon.7). The MIM array is now centred on
+the capacitor, the array's corner is snapped instead of each edge, and the
+ring's cuts stay 0.12 um from its strip ends. Each device's implant box also
+left gaps under 0.38 um between close neighbours (nsdm.1, psdm.1), so each leaf
+draws one implant box over each row.
+
 Operating point of the noise copy running away
 ----------------------------------------------
 At ff, 70 C, 1.62 V with the passives low, the noise copy's operating point put
