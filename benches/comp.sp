@@ -93,6 +93,21 @@ meas tran tcmpl when v(xjosc.xcomp.cmp)={vdd/2} fall=1 from=$&tcrossl > /dev/nul
 let t_dl_ns = (tcmpl - tcrossl)*1e9
 echo "t_dl_ns = $&t_dl_ns"
 
+* Read the ramp's slopes over the 20 ns before each crossing, which with the
+* swing and the delays give the period that the thresholds set
+let tu1 = tcrossu - 30n
+let tu2 = tcrossu - 10n
+meas tran vu1 find v(xjosc.ramp) at=$&tu1 > /dev/null
+meas tran vu2 find v(xjosc.ramp) at=$&tu2 > /dev/null
+let slope_up_v_per_us = (vu2 - vu1)/20e-3
+echo "slope_up_v_per_us = $&slope_up_v_per_us"
+let tl1 = tcrossl - 30n
+let tl2 = tcrossl - 10n
+meas tran vl1 find v(xjosc.ramp) at=$&tl1 > /dev/null
+meas tran vl2 find v(xjosc.ramp) at=$&tl2 > /dev/null
+let slope_down_v_per_us = (vl1 - vl2)/20e-3
+echo "slope_down_v_per_us = $&slope_down_v_per_us"
+
 * Average the replica power over the five periods
 meas tran icomp avg i(vmcomp) from=$&tstart to=$&tstop > /dev/null
 let comp_uw = icomp*vdd*1e6

@@ -13,7 +13,7 @@ vhalf half 0 {vdd/2}
 .control
 set num_threads=1
 save v(CK_SLOW) v(half) vsupa#branch vsupr#branch viref#branch
-tran 0.05n 2.2u
+tran 0.1n 2.2u
 * the wake before the disable must have run: its second CK_SLOW edge
 meas tran t_wake_edge2 when v(CK_SLOW)=v(half) rise=2
 meas tran ia avg vsupa#branch from=1.8u to=2.2u

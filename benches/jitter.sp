@@ -12,7 +12,7 @@ vhalf half 0 {vdd/2}
 * 1 GOhm and 1 uF sets the ramp input where the second stage balances at DC,
 * vramp in series is the noise input, and vhyst holds the threshold switch. The
 * pump is left out, so its current noise on C1 is not credited.
-* The loop closes on e2 - e1, not on the output. Held at their own trip points,
+* The loop closes on e1 - e2, not on the output. Held at their own trip points,
 * the third stage and the buffers would have a gain so large that their
 * extracted coupling back to the input stages sets the small-signal response.
 * The supply of this copy is ideal: held at its trip point, the comparator's
@@ -31,7 +31,7 @@ vhyst nhyst 0 0
 vramp nramp nfilt dc 0 ac 1
 * The gain of 1000 is bounded to 0.3 V about vth, which keeps the operating
 * point from running away at a corner where Newton's first steps overshoot.
-bfb nfb 0 v = v(nvth) - 0.3*tanh(3333*(v(xncomp.e2) - v(xncomp.e1)))
+bfb nfb 0 v = v(nvth) - 0.3*tanh(3333*(v(xncomp.e1) - v(xncomp.e2)))
 rfb nfb nfilt 1g
 cfilt nfilt 0 1u
 icth 0 nvth dc 0 ac 0
@@ -86,7 +86,7 @@ let trip_upper_v = v(nramp)
 echo "trip_upper_v = $&trip_upper_v"
 let hyst_high = 2*v(half)
 set hyst_high = "$&hyst_high"
-noise v(xncomp.e2,xncomp.e1) vramp dec 20 10 20G 1
+noise v(xncomp.e1,xncomp.e2) vramp dec 20 10 20G 1
 setplot noise1
 write noise_upper.raw all
 alter @vramp[acmag] = 0
@@ -102,7 +102,7 @@ alter vhyst dc = $hyst_high
 op
 let trip_lower_v = v(nramp)
 echo "trip_lower_v = $&trip_lower_v"
-noise v(xncomp.e2,xncomp.e1) vramp dec 20 10 20G 1
+noise v(xncomp.e1,xncomp.e2) vramp dec 20 10 20G 1
 setplot noise3
 write noise_lower.raw all
 alter @vramp[acmag] = 0

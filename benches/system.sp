@@ -14,7 +14,7 @@ ven_n en_n 0 pwl(0 {vdd} {t_en1} {vdd} {t_en1+0.1n} 0)
 .include benches/common/whole.inc
 .include benches/common/control.inc
 .options klu
-.tran 0.05n {t_stop}
+.tran 0.1n {t_stop}
 
 .control
 set num_threads=1

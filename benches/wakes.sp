@@ -18,7 +18,7 @@ ven_n en_n 0 pwl(0 {vdd} {t_en1} {vdd} {t_en1+0.1n} 0
 .control
 set num_threads=1
 save v(EN) v(CK_SLOW) v(RAW) v(VALID) v(BIT) v(xtop.RING)
-tran 0.05n 4.6u
+tran 0.1n 4.6u
 set wr_singlescale
 set wr_vecnames
 wrdata wakes.txt v(EN) v(CK_SLOW) v(RAW) v(VALID) v(BIT) v(xtop.RING)

@@ -73,12 +73,15 @@ ring and sampler are schematics).
 
 .. include:: crossings_table.rst
 
-Every block works at every crossing, and every row but the comparator's delays
-holds. The comparator misses its 2.5 ns rows at eight of the ten crossings
-(worst 3.08 ns at the upper crossing at fs, 70 C, 1.98 V), as it does at the
-three corners of CI. Both rows stand in ``signoff/pending``, and the design
-notes record the four designs that were tried. The trim brings the period
-within 92.6 ns to 110.0 ns, and the jitter estimate is at least 619 ps.
+Every block works at every crossing, and every row holds. With its fourth
+design the comparator missed its 2.5 ns rows at eight of the ten crossings
+(worst 3.08 ns at the upper crossing at fs, 70 C, 1.98 V); the fifth design
+gives at most 2.39 ns at the upper crossing (ff, 70 C, 1.62 V, passives high)
+and 2.48 ns at the lower one (fs, 70 C, 1.98 V). Its first drawing gave
+2.53 ns there, and a fourth tail unit in the input stage took it to 2.48 ns;
+that crossing is kept as a row of ``signoff/trng_crossings.toml``. The trim
+brings the period within 90.6 ns to 108.7 ns, and the jitter estimate is at
+least 628 ps.
 
 Failures met on the way
 -----------------------

@@ -169,6 +169,36 @@ time and the 120 minutes of CPU that a 2-core machine can land, but over the
 90 minutes of CPU that the project's CI budget sets, so it stands in
 ``signoff/pending``.
 
+The whole-circuit decks then took a 0.1 ns step instead of 0.05 ns, except
+the power bench, whose ring current follows the ring's simulated frequency.
+At tt, with the fifth comparator design, both ways (``signoff sim
+signoff/trng.toml BENCH --corner tt --samples 0``, extracted leaves, the second
+from a copy of the project with the step changed):
+
+=============================  =================  ===================
+figure                         0.05 ns            0.1 ns
+=============================  =================  ===================
+system, CPU time               817 s              466 s
+system_d10, CPU time           515 s              310 s
+wakes, CPU time                219 s              134 s
+startup                        373.38 ns          373.22 ns
+first released bit             2.0477 us          2.0480 us
+slow period                    98.631 ns          98.651 ns
+rate (system_d10)              1.0139 Mb/s        1.0137 Mb/s
+second wake's shift            9.30 ns            9.20 ns
+edges to the bit after a drop  18                 18
+ring period                    1161.5 ps          1202.2 ps
+toggling, RAW transitions      21                 19
+=============================  =================  ===================
+
+Every row's figure moves by less than 0.05 %, except the shift of the second
+wake (0.1 ns of a 20 ns limit) and the transition count, which in a noiseless
+transient follows the phase step eps and so the simulated ring period. The
+ring runs 3.5 % slow at the coarser step (4.6 % against the duty sweep's
+5 ps step), so no figure of the ring is taken from these decks: the duty
+bench gives the ring period and the captured duty. The fast corner's system
+bench took 456 s and counted 77 transitions (eps 0.33).
+
 Comparator
 ----------
 With diode loads the lvt pair ran in strong inversion with a gain near 1, 7 mV
@@ -204,10 +234,10 @@ W = 12 um copy of the 4 uA source, which raises every stage current by half:
 t_dU at slow is 2.29 ns, and the comparator draws 152 uW at typical, a little
 over the plan's 150 uW share (the whole IP draws 342 uW).
 
-Comparator delay after extraction (unmet)
------------------------------------------
+Comparator delay after extraction
+---------------------------------
 The comparator meets its 2.5 ns rows on the schematic, but the wiring of the
-drawn cell adds 1.1 ns to 2 ns. Four designs were drawn and run by the comp
+drawn cell added 1.1 ns to 2 ns. Five designs were drawn and run by the comp
 bench on the extracted leaves (``signoff sim signoff/trng.toml comp``), upper
 and lower crossing in ns. The fourth has 61 transistors instead of 88, each pair
 on one diffusion, and x1 in a compact group:
@@ -219,20 +249,53 @@ design                                                 tt             slow      
 2. six 2 um reference units, tails of 4 um units       2.72 / 2.46    3.50 / 2.63    1.91 / 3.00
 3. narrower well, output stage that tracks x1          2.92 / 2.85    2.94 / 3.19    3.04 / 2.48
 4. 61 transistors, pairs on shared diffusions          2.65 / 2.56    2.65 / 2.88    2.80 / 2.29
+5. full-size output stage as cmp, 48 uA second stage   2.25 / 2.19    2.37 / 2.01    2.15 / 2.31
 =====================================================  =============  =============  =============
 
-On the schematic the fourth design gives 1.54 / 1.49 ns at tt and at most
+On the schematic the fourth design gave 1.54 / 1.49 ns at tt and at most
 1.72 ns. Removing the extracted capacitance of one group of nets at a time
-showed where the rest goes: x1, x2 and p3 0.5 ns (x2 about 0.12 ns a fF), the
+showed where the rest went: x1, x2 and p3 0.5 ns (x2 about 0.12 ns a fF), the
 e loads 0.25 ns, the d loads 0.18 ns, the mirrors 0.14 ns, the buffers 0.09 ns.
 In the third design, x1 balanced at the p3 level while the first output
 inverter tripped near 0.46 of the supply, which gave +0.8 mV of offset at slow
-and -1.3 mV at fast; the first output pair now copies the x1 mirror, which
-leaves -0.19 mV and +0.47 mV. The comparator draws 257 uW at tt and the IP
-447 uW, under the 600 uW limit. Both delay rows stay in ``signoff/pending``
-with these figures. The next steps would be the output pair's size against
-x2, shields between d1 and d2 and between e1 and e2, or more current within
-the power limit.
+and -1.3 mV at fast; the fourth design's first output pair copied the x1
+mirror, which left -0.19 mV and +0.47 mV.
+
+The fifth design was chosen by editing the fourth's extracted netlist at the
+comp block bench (``signoff sim signoff/trng_josc.toml comp``, worst of the
+two crossings over tt, slow and fast) before drawing it. The crossing times of
+the inner nets showed x2 and the output inverter taking 0.6 ns to 1.2 ns: x2
+was a third-size copy of the x1 stage (12 uA) driving an inverter of 2.5 um.
+
+=================================================================  ==========
+edit of the fourth design's extracted netlist                      worst, ns
+=================================================================  ==========
+none                                                               2.92
+x2 stage at full size (xmbp 1.5 um, three xmbn units, 36 uA)       2.69
+the same stage driving the buffer itself, inputs swapped           2.53
+and the d1-d2 and e1-e2 coupling removed (an ideal shield)         2.37
+and that coupling moved to ground instead (a drawn shield)         2.45
+and the second stage at 48 uA into 27 kOhm                         2.33
+and four units in the x1 mirrors (36 uA more)                      2.25
+=================================================================  ==========
+
+Drawn with the full-size stage and the 48 uA second stage and no shield, the
+fifth design gave 2.36 ns, and 2.30 ns with the shorter first buffer inverter
+below.
+
+The fifth design takes the full-size stage and the 48 uA second stage: the
+stage's own drains are now cmp, the input pair's gates are swapped so that cmp
+keeps its sense, x1 is held high and cmp low while disabled, and the first
+inverter of the direction buffer is 0.15 um long instead of 0.35 um (4.5 fF
+less on cmp, 0.06 ns). A drawn shield would have saved about 0.06 ns and a
+larger x1 mirror 0.07 ns for 65 uW, so neither was built. The comparator now
+draws 306 uW at tt and the IP 499 uW (``signoff sim signoff/trng.toml power
+--corner tt``, extracted), under the 600 uW limit; the idle current at fast is
+49.9 nA. In the running core the delays are 2.25 / 2.19 ns at tt, 2.37 /
+2.01 ns at slow and 2.15 / 2.31 ns at fast (``signoff sim signoff/trng.toml
+comp``); the comparator alone against the 2 mV/ns ramp gives 2.26 / 2.16,
+2.29 / 1.98 and 2.25 / 2.30 ns (``signoff sim signoff/trng_josc.toml comp``).
+The margin to 2.5 ns is 0.13 ns at the worst corner.
 
 Captured duty at the skewed corners
 -----------------------------------
@@ -291,20 +354,27 @@ On the schematic both ways give 871 ps at tt.
 
 Offset against swing under mismatch
 -----------------------------------
-The comp bench was run over 16 mismatch samples at tt (``signoff sim
-signoff/trng.toml comp --corner tt --samples 16``, trim code 8, extracted
-core). The period spread over 100.3 ns to 112.9 ns (sigma 3.0 ns) and the swing
-at the crossings over 80.1 mV to 98.4 mV (sigma 5.2 mV), with a correlation of
--0.38 between them, so over these samples the period does not follow the swing
-alone: the pump currents and C1 carry mismatch of their own. The replica's
-operating point took several minutes a sample with mismatch, and of the 11
-samples that finished it, 3 settled at both trip points, with offsets of
--0.81 and -0.53 mV, 8.31 and 8.27 mV, and 0.63 and 0.88 mV. Their difference,
-the only part that reaches the period, is at most 0.28 mV against the 5.2 mV
-sigma of the swing, so the offset does not set the period. That the swing does
-is not shown by this run. The delay figures of the mismatch samples
-(0.5 ns to 111 ns) are not delays: an offset of a few mV moves the trip
-before the ramp reaches vth, and the measure then finds the next crossing.
+The comp bench was first run over 16 mismatch samples at tt with the fourth
+comparator design (``signoff sim signoff/trng.toml comp --corner tt --samples
+16``, trim code 8, extracted core). The period spread over 100.3 ns to 112.9 ns
+(sigma 3.0 ns) and the swing at the crossings over 80.1 mV to 98.4 mV (sigma
+5.2 mV), with a correlation of -0.38 between them: the pump currents and C1
+carry mismatch of their own, so the swing alone cannot predict the period. The
+replica's operating point took several minutes a sample, and 3 of the 11
+samples that finished settled at both trip points.
+
+The bench now also reads the ramp's slopes s1 and s2 over the 20 ns before each
+crossing. The same command with the fifth comparator design, over the same 16
+samples: the replica settled at both trip points in 14 samples, with offsets
+from -10.9 mV to +15.1 mV, but the two trip points' offsets of a sample differ
+by at most 0.84 mV (0.23 mV in all but one), and only that difference reaches
+the period. The period, 97.4 ns to 112.1 ns (sigma 3.39 ns), follows
+T = (swing + (s1 + s2) t_d) (1/s1 + 1/s2), with one delay t_d = 2.63 ns fitted
+for every sample, with a correlation of 0.982 and a residual sigma of 0.66 ns,
+while the swing alone correlates at -0.40. So the thresholds' swing and the
+ramp slopes set the period, and the comparator's offset does not. The delay figures of the mismatch samples (0.08 ns to 112 ns)
+are not delays: an offset of a few mV moves the trip before the ramp reaches
+vth, and the measure then finds the next crossing.
 
 Replica offset in the comp bench
 --------------------------------

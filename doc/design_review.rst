@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design by readers who had only the specification
 and the plan, and each finding was worked through with a concrete failing case.
 A second reading of the plan added cases C1 to C5, reviews of the first cut
-added cases F1 to F7, and D3 is the plan's row for the drawn core. The table
+added cases F1 to F8, and D3 is the plan's row for the drawn core. The table
 keeps each case, its severity, the fix and the test or run that covers it now. A row whose part
 is not built yet names the part and stands in ``signoff/pending``.
 
@@ -196,10 +196,11 @@ is not built yet names the part and stands in ``signoff/pending``.
        swing sets the period under mismatch.
      - The comp bench prints the swing and a replica's offset at each trip
        point; only their difference adds to the swing.
-     - ``comp`` bench at every corner. Over 16 samples at tt (design
-       notes, Offset against swing under mismatch) the offsets' difference
-       stayed under 0.28 mV in the 3 samples whose replica settled, but the
-       period did not track the swing, so this case is only partly closed.
+     - ``comp`` bench at every corner. Over 16 mismatch samples at tt
+       (design notes, Offset against swing under mismatch) the offsets
+       reached 15.1 mV but differed by at most 0.84 mV between the two
+       trip points, and the swing with the ramp slopes predicted the
+       period with a correlation of 0.982. The mismatch run is outside CI.
    * - D3
      - medium
      - Drawn as one flat cell, the core would leave the jitter bench no
@@ -219,3 +220,15 @@ is not built yet names the part and stands in ``signoff/pending``.
      - LVS of each leaf against its schematic.
      - Fault ``tests/faults/pump_gate_line_short.patch``, caught by LVS.
 
+   * - F8
+     - high
+     - The wiring of the drawn comparator added 1.1 ns to 2 ns to its
+       delays, which then missed 2.5 ns at every corner (four drawn
+       designs, up to 2.92 ns).
+     - The output stage is a full-size copy of the x1 stage whose drains
+       drive the direction buffer, with no inverter between, and the
+       second stage runs at 48 uA into 27 kOhm (design notes, Comparator
+       delay after extraction).
+     - Rows comp_delay_up and comp_delay_down of ``signoff/trng.toml`` and
+       ``signoff/trng_josc.toml`` at tt, slow and fast on the extracted
+       comparator.

@@ -24,7 +24,7 @@ N_UPPER = Box(-2.0, RAIL[0], 14.3, 32.4)
 P_RING = Box(-13.02, 0.0, 25.32, 6.41)
 RES_BOTTOM = 13.3
 STRIP_PITCH = 0.83
-D_LENGTH, E_LENGTH = 7.08, 12.0
+D_LENGTH, E_LENGTH = 5.15, 5.6
 SIGNAL = 0.2
 
 
@@ -244,24 +244,28 @@ def draw(layout):
     track(canvas, GATE_HI, [inner[0].cx, d1_x], SIGNAL)
     track(canvas, GATE_LO, [outer[0].cx, d2_x], SIGNAL)
 
-    # join the input gates, inp on the outer units and inn on the inner ones
+    # join the input gates, inn on the outer units and inp on the inner ones
     inner, outer = pair_gates(canvas, i_devices)
     track(canvas, GATE_HI, [bar.cx for bar in inner])
     track(canvas, GATE_LO, [bar.cx for bar in outer])
-    canvas.label("met2", "inn", inner[0].cx, GATE_HI)
-    canvas.label("met2", "inp", outer[0].cx, GATE_LO)
+    canvas.label("met2", "inp", inner[0].cx, GATE_HI)
+    canvas.label("met2", "inn", outer[0].cx, GATE_LO)
 
     # place the tails and the pb diode in one diffusion, gates on top
-    # Regions from the left: pb, VDDA, tail3, VDDA, tail2, VDDA, tail1, VDDA, tail1.
-    tails = canvas.mos(1.8, ROW_A, "p", 8, 0.5, 8, "", "top")
+    # Regions from the left: pb, VDDA, tail3, VDDA, tail2, VDDA, tail2, VDDA,
+    # tail1, VDDA, tail1, VDDA.
+    tails = canvas.mos(1.8, ROW_A, "p", 8, 0.5, 11, "", "top")
     strips = tails["sd"]
-    for index in (1, 3, 5, 7):
+    for index in (1, 3, 5, 7, 9, 11):
         stretch(canvas, strips[index], VDD_TRACK)
         via(canvas, strips[index].cx, VDD_TRACK)
-    for index in (2, 4, 6, 8):
+    # A tail strip that meets a source strip of the row below joins it on met1.
+    below = [strip.cx for group in sources.values() for strip in group]
+    for index in (2, 4, 6, 8, 10):
         stretch(canvas, strips[index], TAIL_TRACK)
-        via(canvas, strips[index].cx, TAIL_TRACK)
-    for name, indexes in (("t3", [2]), ("t2", [4]), ("t1", [6, 8])):
+        if min(abs(strips[index].cx - x) for x in below) > 0.4:
+            via(canvas, strips[index].cx, TAIL_TRACK)
+    for name, indexes in (("t3", [2]), ("t2", [4, 6]), ("t1", [8, 10])):
         track(canvas, TAIL_TRACK, [strip.cx for strip in sources[name]] + [strips[i].cx for i in indexes])
 
     # join the pb diode to the gates and take pb down on met3 at the left
@@ -290,25 +294,27 @@ def draw(layout):
     canvas.label("met1", "vbp", xmrb["gate"].cx, xmrb["gate"].cy)
     canvas.label("met1", "vbpc", xmrc["gate"].cx, xmrc["gate"].cy)
 
-    # place the third-stage diodes and mirrors in row D: m1 side, m2 side, clamp, xmbn
-    # xmp2 and xmbp sit over xmx and xmbn, so that x1 and x2 stay short.
+    # place the third-stage diodes and mirrors in row D: m1 side, m2 side, xmbn, clamp
+    # xmp2 and xmbp sit over xmx and xmbn, so that x1 and cmp stay short.
     mc = canvas.mos(0.3, ROW_D - 0.42, "n", 0.42, 0.3, 3, "lvt", "top")
     md1 = canvas.mos(3.1, ROW_D - 0.42, "n", 0.42, 0.3, 1, "lvt", "top")
     md2 = canvas.mos(4.4, ROW_D - 0.42, "n", 0.42, 0.3, 1, "lvt", "top")
     mx = canvas.mos(5.7, ROW_D - 0.42, "n", 0.42, 0.3, 3, "lvt", "top")
-    mx1off = canvas.mos(8.5, ROW_D - 0.42, "n", 0.42, 0.15, 1, "", "top")
-    mbn = canvas.mos(10.1, ROW_D - 0.42, "n", 0.42, 0.3, 1, "lvt", "top")
+    mbn = canvas.mos(8.7, ROW_D - 0.42, "n", 0.42, 0.3, 3, "lvt", "top")
+    mcmpoff = canvas.mos(11.5, ROW_D - 0.42, "n", 0.42, 0.15, 1, "", "top")
     mp3off = canvas.mos(0.5, ROW_C, "p", 0.42, 0.15, 1, "", "bottom")
     mp = canvas.mos(1.6, ROW_C, "p", 1.5, 0.5, 1, "lvt", "bottom")
     mp2 = canvas.mos(7.0, ROW_C, "p", 1.5, 0.5, 1, "lvt", "bottom")
-    mbp = canvas.mos(9.9, ROW_C, "p", 0.5, 0.5, 1, "lvt", "bottom")
-    for device in (md1, md2, mx1off, mbn):
+    mx1off = canvas.mos(8.6, ROW_C, "p", 0.42, 0.15, 1, "", "bottom")
+    mbp = canvas.mos(10.0, ROW_C, "p", 1.5, 0.5, 1, "lvt", "bottom")
+    for device in (md1, md2, mcmpoff):
         stretch(canvas, device["sd"][0], 0.2)
-    for device in (mc, mx):
+    for device in (mc, mx, mbn):
         for strip in device["sd"][::2]:
             stretch(canvas, strip, 0.2)
     for device in (mp3off, mp, mp2, mbp):
         stretch(canvas, device["sd"][0], RAIL[0])
+    stretch(canvas, mx1off["sd"][1], RAIL[0])
 
     # wire the diodes and join the mirror gates
     for diode, mirror in ((md1, mc), (md2, mx)):
@@ -333,12 +339,14 @@ def draw(layout):
     canvas.wire("met2", [(m2_x, 10.5), (m2_land, 10.5), (m2_land, md2["gate"].cy)], 0.2)
     via(canvas, m2_land, md2["gate"].cy)
 
-    # join x1: the xmx drains, the clamp, xmp2 and the xmbp gate
+    # join x1: the xmx drains, xmp2, the clamp and the xmbp gate
+    # The clamp's drain meets xmp2's on met1, its gate goes up to EN on the right.
     x1_x = mx["sd"][3].cx
-    for strip in (mx["sd"][1], mx["sd"][3], mx1off["sd"][1]):
+    for strip in (mx["sd"][1], mx["sd"][3]):
         via(canvas, strip.cx, DRAIN_D)
-    track(canvas, DRAIN_D, [mx["sd"][1].cx, mx1off["sd"][1].cx], SIGNAL)
+    track(canvas, DRAIN_D, [mx["sd"][1].cx, mx["sd"][3].cx], SIGNAL)
     via(canvas, mp2["sd"][1].cx, DRAIN_C)
+    canvas.rect("met1", mp2["sd"][1].x0, ROW_C, mx1off["sd"][0].x1, ROW_C + 0.42)
     canvas.wire("met2", [(x1_x, DRAIN_D), (x1_x, DRAIN_C)], 0.2)
     bp_gate_x = mbp["diff"].x0 - 0.1
     gate_tap(canvas, mbp["gate"], bp_gate_x)
@@ -357,19 +365,19 @@ def draw(layout):
     stretch(canvas, mp["sd"][1], mp["gate"].y0)
     canvas.rect("met1", mp["gate"].x0, mp["gate"].y0, mp2["gate"].x1, mp["gate"].y1)
 
-    # join x2: the xmbp and xmbn drains
-    x2_x = mbp["sd"][1].cx
-    via(canvas, mbn["sd"][1].cx, DRAIN_D)
-    via(canvas, x2_x, DRAIN_C)
-    canvas.wire("met2", [(x2_x, DRAIN_D), (x2_x, DRAIN_C)], 0.2)
+    # join cmp: the xmbp and xmbn drains and the cmp clamp
+    cmp_x = mbp["sd"][1].cx
+    for strip in (mbn["sd"][1], mbn["sd"][3], mcmpoff["sd"][1]):
+        via(canvas, strip.cx, DRAIN_D)
+    track(canvas, DRAIN_D, [mbn["sd"][1].cx, mcmpoff["sd"][1].cx], SIGNAL)
+    via(canvas, cmp_x, DRAIN_C)
+    canvas.wire("met2", [(cmp_x, DRAIN_D), (cmp_x, DRAIN_C)], 0.2)
 
-    # build the buffer chain from x2 to CK_SLOW
-    # The first stage takes x2 0.5 um out from its diffusion, away from the cmp drain line.
-    gate_x, previous = inverter(canvas, 11.9, 1, 1.68, 0.84, 0.2, 0.15, "", 0.05, reach=0.5)
-    track(canvas, LINK, [x2_x, gate_x], SIGNAL)
+    # build the buffer chain from cmp to CK_SLOW
+    previous = cmp_x
     outputs = []
     for x, fingers, wp, wn, lp, ln, vt, shift in (
-            (13.4, 1, 1.68, 0.84, 0.35, 0.35, "hvt", 0.0), (14.9, 1, 3.36, 1.68, 0.35, 0.35, "hvt", 0.0),
+            (13.4, 1, 1.68, 0.84, 0.15, 0.15, "hvt", 0.0), (14.9, 1, 3.36, 1.68, 0.35, 0.35, "hvt", 0.0),
             (16.4, 1, 3.36, 1.68, 0.35, 0.35, "hvt", 0.0), (17.9, 2, 3.36, 1.68, 0.35, 0.35, "hvt", 0.0)):
         gate_x, drain_x = inverter(canvas, x, fingers, wp, wn, lp, ln, vt, shift)
         track(canvas, LINK, [previous, gate_x])
@@ -386,9 +394,12 @@ def draw(layout):
     off_x = mp3off["diff"].x0 - 0.1
     gate_tap(canvas, mp3off["gate"], off_x)
     canvas.wire("met2", [(off_x, mp3off["gate"].cy), (off_x, EN_TRACK)], 0.2)
-    clamp_x = mx1off["diff"].x1 + 0.32
-    gate_tap(canvas, mx1off["gate"], clamp_x)
-    canvas.wire("met2", [(clamp_x, mx1off["gate"].cy), (clamp_x, ENB_BUS)], 0.2)
+    hold_x = mx1off["diff"].x1 + 0.1
+    gate_tap(canvas, mx1off["gate"], hold_x)
+    canvas.wire("met2", [(hold_x, mx1off["gate"].cy), (hold_x, EN_TRACK)], 0.2)
+    clamp_x = mcmpoff["diff"].x1 + 0.32
+    gate_tap(canvas, mcmpoff["gate"], clamp_x)
+    canvas.wire("met2", [(clamp_x, mcmpoff["gate"].cy), (clamp_x, ENB_BUS)], 0.2)
 
     # place the off switches and the NMOS reference at the left
     # Regions of the reference from the left: nb, VSSA, pb, VSSA, pb, VSSA.
