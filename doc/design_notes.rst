@@ -197,7 +197,9 @@ transient follows the phase step eps and so the simulated ring period. The
 ring runs 3.5 % slow at the coarser step (4.6 % against the duty sweep's
 5 ps step), so no figure of the ring is taken from these decks: the duty
 bench gives the ring period and the captured duty. The fast corner's system
-bench took 456 s and counted 77 transitions (eps 0.33).
+bench took 456 s and counted 77 transitions (eps 0.33). CI on a clean clone
+then took 829 s on 8 cores and 95.6 minutes of CPU, still over the 90-minute
+budget, which stays in ``signoff/pending``.
 
 Comparator
 ----------
@@ -288,14 +290,13 @@ stage's own drains are now cmp, the input pair's gates are swapped so that cmp
 keeps its sense, x1 is held high and cmp low while disabled, and the first
 inverter of the direction buffer is 0.15 um long instead of 0.35 um (4.5 fF
 less on cmp, 0.06 ns). A drawn shield would have saved about 0.06 ns and a
-larger x1 mirror 0.07 ns for 65 uW, so neither was built. The comparator now
-draws 306 uW at tt and the IP 499 uW (``signoff sim signoff/trng.toml power
---corner tt``, extracted), under the 600 uW limit; the idle current at fast is
-49.9 nA. In the running core the delays are 2.25 / 2.19 ns at tt, 2.37 /
-2.01 ns at slow and 2.15 / 2.31 ns at fast (``signoff sim signoff/trng.toml
-comp``); the comparator alone against the 2 mV/ns ramp gives 2.26 / 2.16,
-2.29 / 1.98 and 2.25 / 2.30 ns (``signoff sim signoff/trng_josc.toml comp``).
-The margin to 2.5 ns is 0.13 ns at the worst corner.
+larger x1 mirror 0.07 ns for 65 uW, so neither was built. The crossings run
+then gave 2.53 ns at the lower crossing at fs, 70 C, 1.98 V; a fourth tail
+unit in the input stage with 26 kOhm loads (22 uW) took it to 2.48 ns. In CI on
+a clean clone the running core's delays are 2.17 / 2.10 ns at tt, 2.29 /
+1.92 ns at slow and 2.10 / 2.26 ns at fast, the IP draws 522 uW at tt and
+50.0 nA disabled at fast (extracted). The design table's fifth line was run
+before the fourth tail unit.
 
 Captured duty at the skewed corners
 -----------------------------------

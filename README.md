@@ -35,15 +35,15 @@ MIM low).
 
 | Row | Limit | Extracted | Schematic | Worst at |
 |---|---|---|---|---|
-| period (10 MHz setting) | 75 to 125 ns | 89.6 to 105.7 ns (codes 6, 3, 11) | 90.6 to 103.7 ns (codes 9, 5, 15) | slow |
-| period with mismatch, 16 samples | 75 to 125 ns | 86.0 to 107.8 ns | not run | slow |
-| jitter, white, both crossings | at least 150 ps | 754 ps (an estimate from .noise) | 840 ps | fast |
-| startup, enable to first CK_SLOW edge | at most 1000 ns | 434 ns | 410 ns | slow |
-| toggling, RAW over 128 periods | at least 2 | 41 transitions (eps 0.16) | 42 | tt |
-| rate at default settings | 0.9 to 1.1 Mb/s | 1.003 Mb/s | 1.121 Mb/s at the same code 6 | tt only |
-| enable to first released bit | at most 5 us | 2.21 us | 2.03 us | slow |
-| disabled current, VDDA + VDDR + IREF | at most 200 nA | 47.8 nA | 45.5 nA | fast |
-| enabled power | at most 600 uW | 448 uW | | tt only |
+| period (10 MHz setting) | 75 to 125 ns | 87.3 to 107.9 ns (codes 6, 3, 12) | 90.6 to 103.7 ns (codes 9, 5, 15) | slow |
+| period with mismatch, 16 samples | 75 to 125 ns | 86.0 to 108.8 ns | not run | slow |
+| jitter, white, both crossings | at least 150 ps | 769 ps (an estimate from .noise) | 840 ps (fourth comparator design) | fast |
+| startup, enable to first CK_SLOW edge | at most 1000 ns | 434 ns | 410 ns (fourth comparator design) | slow |
+| toggling, RAW over 128 periods | at least 2 | 16 transitions | 42 (fourth comparator design) | tt |
+| rate at default settings | 0.9 to 1.1 Mb/s | 1.015 Mb/s | 1.121 Mb/s at the same code 6 | tt only |
+| enable to first released bit | at most 5 us | 2.17 us | 2.03 us (fourth comparator design) | slow |
+| disabled current, VDDA + VDDR + IREF | at most 200 nA | 50.0 nA | 45.5 nA (fourth comparator design) | fast |
+| enabled power | at most 600 uW | 522 uW | | tt only |
 | min-entropy at decimation 10 | at least 0.9 bit | not built yet | | model |
 | model period against the circuit | within 3 % | not built yet | | model |
 | controller bench, reset, flow | | not built yet | | |
@@ -58,25 +58,25 @@ The project's own rows, from the review of the plan:
 |---|---|---|---|---|
 | captured duty d | 48 % to 52 % | 49.20 % to 50.42 % (ring and sampler only) | | slow |
 | captured duty, 16 mismatch samples | 48 % to 52 % | 48.70 % to 51.24 % (ring and sampler only) | | tt only |
-| vth settling time constant | at most 8 ns | 5.08 ns | 4.60 ns | fast |
-| comparator delay, upper crossing | at most 2.5 ns | 2.80 ns, unmet | 1.72 ns | fast |
-| comparator delay, lower crossing | at most 2.5 ns | 2.88 ns, unmet | 1.71 ns | slow |
-| comparator tail headroom | at least 250 mV | 475 mV | | slow |
-| first edge after a disable mid-ramp, against the first wake | at most 20 ns | 9.2 ns | 8.8 ns | tt |
+| vth settling time constant | at most 8 ns | 5.23 ns | 4.60 ns (fourth comparator design) | fast |
+| comparator delay, upper crossing | at most 2.5 ns | 2.29 ns | 1.52 ns (before the fourth tail unit) | slow |
+| comparator delay, lower crossing | at most 2.5 ns | 2.26 ns | 1.49 ns (before the fourth tail unit) | fast |
+| comparator tail headroom | at least 250 mV | 452 mV | | slow |
+| first edge after a disable mid-ramp, against the first wake | at most 20 ns | 11.8 ns | 8.8 ns (fourth comparator design) | fast |
 | edges to the first bit after a 20 ns drop of EN | exactly 18 | 18 | 18 | all |
 
-The comparator's delays miss their rows after extraction: its wiring adds
-about 1.1 ns to delays of at most 1.72 ns on the schematic. Four designs were
-drawn (design notes, Comparator delay after extraction), and both rows stay in
-`signoff/pending` with these figures. The drawn core's own configuration,
-`signoff/trng_josc.toml`, has zero DRC errors in both decks, an LVS match for
-each leaf, and its pump and threshold rows met at every corner; its comparator
-rows miss in the same way.
+The comparator's wiring added about 1.1 ns to its delays after extraction; its
+fifth design, whose output stage drives the direction buffer directly, meets
+both rows at every corner (design notes, Comparator delay after extraction).
+The drawn core's own configuration, `signoff/trng_josc.toml`, has zero DRC
+errors in both decks, an LVS match for each leaf, and its pump, threshold and
+comparator rows met at every corner (`SIGNOFF PASS`).
 
-The whole circuit runs at the ring period of 1.16 ns at tt (1.65 ns at slow,
-0.92 ns at fast). A transient is noiseless, so the count of RAW transitions
-follows the phase step eps = frac(T/T_r) of each corner (0.16 at tt, 0.22 at
-slow, 0.32 at fast), not the jitter. Two planted faults are patches on the
+The whole-circuit decks take a 0.1 ns step, at which the ring runs about 4 %
+slower than in the duty sweep (design notes, CI over its budget), so the ring
+period and duty come from the duty bench. A transient is noiseless, so the
+count of RAW transitions follows the phase step eps = frac(T/T_r) of each
+corner, not the jitter. Two planted faults are patches on the
 layout script, and LVS catches both: the comparator's reference units drawn
 0.5 um wide instead of 2 um, and the pump's gate line stopping one mirror unit
 short. CI ends with `SIGNOFF OPEN`, because the rows that are not built yet or
@@ -103,7 +103,7 @@ capacitance, and runs one bench on each leaf alone at tt, slow and fast.
 |---|---|---|---|
 | trng_pump | I_S1 and I_S2 as 2 um units with a dummy at each row end, switches, dump devices, C1 (2 pF MIM, bottom plate on VSSA) | 1742 um2 | 176 fF |
 | trng_thresh | I_S3 units with dummies, R1 and R2 as 0.35 um strips side by side with dummy strips, trim switches, SW3, C_th | 899 um2 | 68 fF |
-| trng_comp | input pairs on shared diffusions in common centroid with dummies, interleaved load strips with dummy strips, output stage, dir and CK_SLOW buffers | 1262 um2 | 183 fF |
+| trng_comp | input pairs on shared diffusions in common centroid with dummies, interleaved load strips with dummy strips, output stage, dir and CK_SLOW buffers | 1262 um2 | 185 fF |
 
 Every NMOS group has a p-tap guard ring and every PMOS group an n-tap ring in
 its well. Every device gated by the bias lines vbp and vbpc is a W = 2 um unit,
@@ -188,7 +188,7 @@ mirrors. R2 is trimmed in 16 steps from 0.70 to 1.38 of its nominal value.
 | power | whole circuit enabled | `p_uw` |
 | duty | phase sweep of ring and sampler over one ring period | `duty_pct`, `tr_ps` |
 | thresh | threshold settling and the swing at the crossing instants | `tau_ns`, `swing_cross_mv` |
-| comp | comparator delays at the real ramp slope, the tail's headroom, the swing at the crossings and a replica's offset at each trip point | `t_du_ns`, `t_dl_ns`, `vsd_tail_mv`, `swing_mv`, `offset_upper_mv`, `offset_lower_mv` |
+| comp | comparator delays at the real ramp slope, the tail's headroom, the swing at the crossings, the ramp slopes before them and a replica's offset at each trip point | `t_du_ns`, `t_dl_ns`, `vsd_tail_mv`, `swing_mv`, `slope_up_v_per_us`, `slope_down_v_per_us`, `offset_upper_mv`, `offset_lower_mv` |
 | blocks/pump, blocks/thresh, blocks/comp | each leaf alone with the bias cell, in `signoff/trng_josc.toml`: ramp slopes on C1, vth settling, comparator delays against an ideal 2 mV/ns ramp | `slope_up_v_per_us`, `slope_down_v_per_us`, `tau_ns`, `t_du_ns`, `t_dl_ns` |
 
 Every bench drives EN from a kit inverter, feeds the supplies through 10 Ohm
