@@ -52,14 +52,14 @@ def gate_tap(canvas, gate, x):
     via(canvas, x, gate.cy)
 
 
-def inverter(canvas, x, fingers, wp, wn, lp, ln, vt="", shift=0.0, flip=False, reach=0.1):
+def inverter(canvas, x, fingers, wp, wn, lp, ln, vt="", flip=False):
     """PMOS in row C over NMOS in row D, gate via on the input side, drains joined on met2.
 
     A flipped single finger has its drain on the left and its gate via on the right.
-    The gate via sits reach um outside the diffusion.
+    The gate via sits 0.1 um outside the diffusion.
     """
     p = canvas.mos(x, ROW_C, "p", wp, lp, fingers, vt, "bottom")
-    n = canvas.mos(x + shift, ROW_D - wn, "n", wn, ln, fingers, "", "top")
+    n = canvas.mos(x, ROW_D - wn, "n", wn, ln, fingers, "", "top")
     drains = [0] if flip else list(range(1, fingers + 1, 2))
     for device, rail, level in ((p, RAIL[0], DRAIN_C), (n, 0.2, DRAIN_D)):
         for index, strip in enumerate(device["sd"]):
@@ -68,7 +68,7 @@ def inverter(canvas, x, fingers, wp, wn, lp, ln, vt="", shift=0.0, flip=False, r
             else:
                 stretch(canvas, strip, rail)
         track(canvas, level, [device["sd"][index].cx for index in drains])
-    gate_x = p["diff"].x1 + reach if flip else p["diff"].x0 - reach
+    gate_x = p["diff"].x1 + 0.1 if flip else p["diff"].x0 - 0.1
     gate_tap(canvas, p["gate"], gate_x)
     drain_x = p["sd"][drains[-1]].cx
     canvas.wire("met2", [(drain_x, DRAIN_D), (drain_x, DRAIN_C)], 0.2)
@@ -376,10 +376,10 @@ def draw(layout):
     # build the buffer chain from cmp to CK_SLOW
     previous = cmp_x
     outputs = []
-    for x, fingers, wp, wn, lp, ln, vt, shift in (
-            (13.4, 1, 1.68, 0.84, 0.15, 0.15, "hvt", 0.0), (14.9, 1, 3.36, 1.68, 0.35, 0.35, "hvt", 0.0),
-            (16.4, 1, 3.36, 1.68, 0.35, 0.35, "hvt", 0.0), (17.9, 2, 3.36, 1.68, 0.35, 0.35, "hvt", 0.0)):
-        gate_x, drain_x = inverter(canvas, x, fingers, wp, wn, lp, ln, vt, shift)
+    for x, fingers, wp, wn, lp, ln in (
+            (13.4, 1, 1.68, 0.84, 0.15, 0.15), (14.9, 1, 3.36, 1.68, 0.35, 0.35),
+            (16.4, 1, 3.36, 1.68, 0.35, 0.35), (17.9, 2, 3.36, 1.68, 0.35, 0.35)):
+        gate_x, drain_x = inverter(canvas, x, fingers, wp, wn, lp, ln, "hvt")
         track(canvas, LINK, [previous, gate_x])
         previous = drain_x
         outputs.append(drain_x)
@@ -387,7 +387,7 @@ def draw(layout):
     canvas.label("met2", "CK_SLOW", outputs[3], LINK)
 
     # add the enable inverter, EN on a track above row C and enb on a bus below row D
-    en_x, enb_x = inverter(canvas, 20.3, 1, 0.42, 0.42, 0.5, 0.5, "", 0.0, flip=True)
+    en_x, enb_x = inverter(canvas, 20.3, 1, 0.42, 0.42, 0.5, 0.5, flip=True)
     canvas.wire("met2", [(en_x, ROW_C - 0.4), (en_x, EN_TRACK)], 0.2)
     canvas.wire("met2", [(enb_x, DRAIN_D), (enb_x, ENB_BUS)], 0.2)
     canvas.label("met2", "EN", en_x, EN_TRACK)
