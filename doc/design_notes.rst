@@ -198,8 +198,8 @@ ring runs 3.5 % slow at the coarser step (4.6 % against the duty sweep's
 5 ps step), so no figure of the ring is taken from these decks: the duty
 bench gives the ring period and the captured duty. The fast corner's system
 bench took 456 s and counted 77 transitions (eps 0.33). CI on a clean clone
-then took 829 s on 8 cores and 95.6 minutes of CPU, still over the 90-minute
-budget, which stays in ``signoff/pending``.
+then took 829 s on 8 cores and 95.6 minutes of CPU, and 792 s and
+90.6 minutes in a second run, still over the 90-minute budget, which stays in ``signoff/pending``.
 
 Comparator
 ----------

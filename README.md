@@ -26,7 +26,7 @@ The oscillator core is simulated as drawn and extracted (three leaves with
 their wiring capacitance, see Layout); the bias cell, the ring, the sampler and
 the controller are schematics. The extracted figures come from one `signoff
 run` of `signoff/trng.toml` in `.ci/run` on a clean clone (signoff 1.6c,
-829 s of wall time on 8 cores and 95.6 minutes of CPU in all). The schematic
+829 s of wall time on 8 cores and 95.6 minutes of CPU in all; a second run after a change that left every GDS the same took 792 s and 90.6 minutes). The schematic
 figures beside them, given where the two differ by more than 1 %, come from
 `signoff sim signoff/trng.toml ... --schematic --samples 0`. The worst corner is
 given where a row runs at several; the corners are tt (1.8 V, 27 C), slow (ss,
