@@ -23,7 +23,7 @@ layout:
 	$(PYTHON_EXE) layout/trng_josc.py build/gds
 
 # Run the whole circuit at typical with the default settings
-run: setup rtl
+run: setup rtl layout
 	signoff sim $(CONFIG) system_d10 --corner tt
 	cat build/signoff/trng.sim.system_d10/spec/system_d10/tt/post.log
 

@@ -22,10 +22,23 @@ xring vddr_ring 0 en ring trng_ring
 cwire ring 0 2f
 xsample clk ring 0 0 vddr vddr q sky130_fd_sc_hd__dfxtp_1
 
-* drive CLK through a kit buffer, parked low until the sweep
+* drive dir from a kit buffer, parked low until the sweep
 .param tclk=4n tclk0=1u tedge=0.3n
 vclk clkin 0 pulse(0 {vdd} {tclk0} {tedge} {tedge} {tclk/2-tedge} {tclk})
-xclk clkin 0 0 vdda vdda clk sky130_fd_sc_hd__clkbuf_2
+xclk clkin 0 0 vdda vdda dir sky130_fd_sc_hd__clkbuf_2
+cwdir dir 0 10f
+
+* copy the comparator's CK_SLOW buffer and its loads
+* The sampler's clock edge moves the captured duty, so CLK comes from the same
+* devices as CK_SLOW in trng_comp, with the core's wire and the controller's pin.
+xmk1p ckb dir vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xmk1n ckb dir 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmk2p0 clk ckb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3.36 l=0.35 ad=0.756 as=0.9744 pd=3.81 ps=7.3
+xmk2p1 clk ckb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3.36 l=0.35 ad=0.756 as=0.9744 pd=3.81 ps=7.3
+xmk2n0 clk ckb 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.35 ad=0.378 as=0.4872 pd=2.13 ps=3.94
+xmk2n1 clk ckb 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.35 ad=0.378 as=0.4872 pd=2.13 ps=3.94
+cwck clk 0 10f
+cwctrl clk 0 5f
 
 * set the crossing level for the period estimate
 vhalf half 0 {vddr/2}

@@ -1,6 +1,7 @@
 White jitter estimate from .noise at both trip points
 
 .param trim3=0 trim2=1 trim1=1 trim0=0 t_en=50n
+.csparam trim_code={(trim3 > 0.5 ? 8 : 0) + (trim2 > 0.5 ? 4 : 0) + (trim1 > 0.5 ? 2 : 0) + (trim0 > 0.5 ? 1 : 0)}
 
 * closed loop: period, ramp slopes and comparator delays at the real slope
 .include benches/common/supplies.inc
@@ -40,6 +41,7 @@ cwnvth nvth 0 3f
 .control
 set num_threads=1
 set filetype=ascii
+echo "trim_code = $&trim_code"
 
 * closed loop
 save v(CK_SLOW) v(half) v(xjosc.ramp) v(xjosc.vth) v(xjosc.xcomp.cmp)

@@ -42,4 +42,21 @@ xmoffnc vbnc enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.12
 xmoffp vbp EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmoffpc vbpc EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* wire loads, 0.1 fF a um of the floor plan
+* NMOS stacks in one row at 3 um pitch, PMOS stacks in a row above, the two
+* resistors folded beside them, the enable inverter and off devices at the end
+cwen EN VSSA 1.5f
+cwenb enb VSSA 0.8f
+cwiref IREF VSSA 0.3f
+cwvbnc vbnc VSSA 1.8f
+cwvbn vbn VSSA 1.8f
+cwxn0 xn0 VSSA 0.1f
+cwxn10 xn10 VSSA 0.1f
+cwxn11 xn11 VSSA 0.1f
+cwxn12 xn12 VSSA 0.1f
+cwxn13 xn13 VSSA 0.1f
+cwvbpc vbpc VSSA 2f
+cwvbp vbp VSSA 1.2f
+cwxp0 xp0 VSSA 1f
+
 .ends trng_bias

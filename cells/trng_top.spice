@@ -9,8 +9,12 @@ xring VDDR VSSA EN RING trng_ring
 * sampler on the ring supply
 xsampler CK_SLOW RING VSSA VSSA VDDR VDDR RAW sky130_fd_sc_hd__dfxtp_1
 
-* estimated wire loads
+* wire loads, 0.1 fF a um of the floor plan
+* The ring and the sampler stand beside the comparator. EN runs from its pin
+* past the bias cell and along the core to the ring.
 cwring RING VSSA 2f
 cwraw RAW VSSA 3f
+cwen EN VSSA 15f
+cwiref IREF VSSA 2f
 
 .ends trng_top

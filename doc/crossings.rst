@@ -13,8 +13,8 @@ at each of them with
 
 which runs ``signoff sim benches/crossings.toml comp thresh duty jitter period
 --corner ... --samples 0`` on the extracted leaves of the core and writes the
-table below from the run's ``values.csv``. It takes about ten minutes on
-8 cores and is not part of CI.
+table below from the run's ``values.csv``. Its last run took 4 min 50 s on
+8 cores (35 minutes of CPU) and it is not part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +80,11 @@ gives at most 2.39 ns at the upper crossing (ff, 70 C, 1.62 V, passives high)
 and 2.48 ns at the lower one (fs, 70 C, 1.98 V). Its first drawing gave
 2.53 ns there, and a fourth tail unit in the input stage took it to 2.48 ns;
 that crossing is kept as a row of ``signoff/trng_crossings.toml``. The trim
-brings the period within 90.6 ns to 108.7 ns, and the jitter estimate is at
-least 628 ps.
+brings the period within 89.95 ns to 108.50 ns, and the jitter estimate
+(sigma_P, the rms of one period, at trim code 6) is at least 464 ps, at ss,
+0 C, 1.62 V with the passives low. With the ring's wire loads, the real
+CK_SLOW driver and the skew buffer centred again, the captured duty spans
+48.28 % (ss, 0 C, 1.62 V, passives low) to 51.59 % (sf, 0 C, 1.62 V).
 
 Failures met on the way
 -----------------------

@@ -430,3 +430,163 @@ it came from the bias reference leg, amplified by gm R of I_S3 into vth, with
 10 % more from the bench's own reference source. The bias moves the pump
 currents together with the thresholds, so its noise partly cancels in the
 period. Only the threshold network and the comparator are now credited.
+
+Period set by the running core
+------------------------------
+The pump steers each idle source into its dump device, and the steering moves
+the shared cascode lines every half period. The review of the drawn core
+measured, at tt with trim code 6, vbnc swinging between 0.827 V and 0.861 V and
+vbpc between 0.510 V and 0.525 V, so that I_S3 is 3.2 % higher while the ramp
+charges than while it discharges. The threshold swing at the crossing instants
+is therefore 81.7 mV (thresh bench, tt, extracted leaves), while the two DC
+trip points of the jitter bench's open copy lie 69.6 mV apart (0.4145 V and
+0.3449 V, jitter bench at tt). In a diagnostic run of the same review the
+pump's four bias pins were fed from ideal sources at the same mean levels, and
+the period at code 6 fell from 98.53 ns to 86.65 ns. The same effect gives the
+period its supply sensitivity, 98.53 ns at 1.8 V and 91.95 ns at 1.62 V at tt,
+and most of the 12.4 % drop at the slow corner. The review's diagnostic runs
+are not benches and were not repeated here. The model must take the swing, the slopes
+and the delays from the running core, because static block figures would put
+it about 12 % off the whole circuit. The pump's idle path is to be redesigned
+after the specification stands, with a row on the supply sensitivity.
+
+Ring in the whole-circuit decks
+-------------------------------
+At their 0.1 ns maximum step the whole-circuit decks run the ring slow against
+the duty sweep, whose step is 5 ps. A noiseless transient moves the sampled
+phase by eps = frac(T/T_r) each period, so the toggling count and eps of these
+decks follow the ring as they simulate it, not the circuit. The error grows
+about as the square of the step, and a step that holds 1 % at fast (about
+0.03 ns) would add 30 to 40 minutes of CPU to CI. Three settings were run at tt
+on a 2.05 us copy of the system_d10 deck with the ring as it was before its
+wire loads (``signoff sim`` in a copy of the project, CPU time of the whole
+command); the duty sweep gave 1148.9 ps for that ring.
+
+=====================================  ============  ==========
+setting at a 0.1 ns maximum step       ring period   CPU time
+=====================================  ============  ==========
+trapezoidal, xtrtol 7 (the decks')     1201.4 ps     65 s
+Gear, xtrtol 7                         1198.3 ps     127 s
+trapezoidal, xtrtol 5                  1194.1 ps     96 s
+=====================================  ============  ==========
+
+None holds the ring within 1 % for 10 % more CPU, so the decks keep the
+trapezoidal rule at xtrtol 7 and 0.1 ns, and the ring period and the captured
+duty come from the duty bench alone.
+
+Jitter row printed the accumulated rate
+---------------------------------------
+The jitter bench printed (1/s1 + 1/s2) sigma_d, the rate at which timing error
+accumulates per period, as the row's figure, while the row asks for the rms of
+one period. Adjacent periods share an upper crossing and correlate by about
+0.2, so one period spreads less than the accumulated rate. The bench also
+averaged the comparator's input over its delay (a sinc² window, noise
+bandwidth 1/(2 t_d)), which credits the comparator's wideband noise almost
+twice. The review of the drawn core checked the estimate against a seeded
+noisy transient: Gaussian noise with the credited white density of both trip
+points, in series with the threshold input of the free-running core. On the
+schematic at tt (code 6, three seeds, 906 periods) the transient gave 587 ps
+for one period (95 %: 561 to 615 ps) and 704 ps accumulated, where the sinc²
+window gave 720 ps and 853.5 ps and a single pole at tau = t_d 639 ps and
+756 ps.
+
+The bench now prints sigma_P, the rms of one period, as ``jitter_ps`` and
+sigma_acc as ``jitter_acc_ps``, from the decision noise of each crossing through
+a single pole at that crossing's own delay (noise bandwidth 1/(4 t_d)). On the
+extracted core at code 6 (``signoff sim signoff/trng.toml jitter --corner
+tt,slow,fast``), against the review's noisy transients at each corner's own
+densities (one seed at tt, two at slow and fast, about 270 periods each):
+
+======  ==========================  ====================  ==================
+corner  transient, one period       estimate sigma_P /    spread of the
+        [95 %] / accumulated        sigma_acc             estimate
+======  ==========================  ====================  ==================
+tt      530 [489, 579] / 604 ps     590.0 / 699.0 ps      +11.3 % / +15.7 %
+slow    723 [682, 770] / 855 ps     645.3 / 760.6 ps      -10.8 % / -11.0 %
+fast    472 [447, 501] / 544 ps     552.8 / 657.0 ps      +17.1 % / +20.8 %
+======  ==========================  ====================  ==================
+
+No fixed window fits every corner: the estimate lies above the transient's
+interval at tt and fast and below it at slow. At fast the ramp's turning points
+moved by only about 0.8 of the noise injected below 100 MHz, where the window
+hardly matters, and the cause was not found. Take the estimate as carrying
+about -11 % to +21 % against a noisy transient. Even with the largest
+over-estimate removed, every corner keeps about three times the 150 ps row
+(472 ps at fast). The jitter deck runs trim code 6 at every corner and prints
+it as ``trim_code``, while the 10 MHz setting is code 3 at slow and 12 at fast.
+
+Ring and captured duty after the wire loads and the real clock
+--------------------------------------------------------------
+With the wire loads of the floor plan (README, Wire loads) on every ring and
+skew-buffer net, and with the duty bench clocking the sampler through a copy of
+the comparator's CK_SLOW buffer and 15 fF instead of a kit clkbuf_2, the ring
+of 0.35 um stages and the skew buffer centred at F4 gave (``signoff sim
+signoff/trng.toml duty --corner tt,slow,fast --samples 0`` in copies of the
+project, schematic ring and sampler, duty / T_r):
+
+====================================  ==================  ==================  ================
+case                                  tt                  slow                fast
+====================================  ==================  ==================  ================
+no loads, clkbuf_2 (as before)        49.55 % / 1148.9    49.20 % / 1638.8
+loads, clkbuf_2                       49.51 % / 1262.8    48.75 % / 1809.8
+no loads, CK_SLOW buffer              49.09 % / 1148.9    47.34 % / 1638.8
+loads and CK_SLOW buffer              48.68 % / 1262.8    46.94 % / 1809.8    49.61 % / 989.0
+====================================  ==================  ==================  ================
+
+The loads took T_r up by 9.9 % at tt and to 1.81 ns at slow, within 0.1 ns of
+the plan's 1.9 ns, and the real clock took 1.8 % off the duty at slow. At slow
+the CK_SLOW buffer's hvt PMOS give CLK a 196 ps rise (10 % to 90 %) with a
+0.19 V dip below ground before it, where the clkbuf_2 gave 35 ps; the
+flip-flop's capture of a falling D against a rising one moves with that edge,
+so the skew buffer, centred for a sharp clock, over-corrects there.
+
+The ring's stages were shortened from 0.35 um to 0.32 um: 0.30 um gave
+1007.8 / 1447.4 / 784.4 ps at tt, slow and fast, 0.28 um 912.9 ps at tt and
+0.25 um 777.8 / 1120.3 / 600.3 ps, the last below the plan's 0.65 ns at fast.
+At 0.32 um T_r is 1097.1 ps at tt, 1573.7 ps at slow and 856.4 ps at fast
+with the chosen skew buffer, and ring with buffer draws 168.3 uW at tt
+(152.8 uW before the loads).
+
+The duty sweep moved by a nearly fixed time at each corner whatever the ring's
+length (about 55 to 60 ps at slow), so the skew buffer had to be centred again.
+Each case below was run by the duty bench in a copy of the project at tt, slow,
+fast and the crossings sf, 1.62 V, 0 C and fs, 1.98 V, 70 C (``signoff sim
+benches/crossings.toml duty --corner sf_0c_1v62,fs_70c_1v98``), all with
+0.32 um stages. The sweep steps 1/240 of a ring period, so figures move in
+steps of about 0.4 %.
+
+==================================================  =====  =====  =====  =====  =====
+skew buffer, against F4's (four input units of          tt   slow   fast     sf     fs
+hvt 0.42 / nfet 0.48, latch PMOS 0.75, output
+0.84 / 0.42)
+==================================================  =====  =====  =====  =====  =====
+as F4                                               48.26  46.61  49.90  50.69  47.38
+latch PMOS 0.42                                     51.18  50.57  51.57  54.42  49.53
+latch PMOS 0.42, input nfet 0.56                    50.76  49.39  51.09  54.00  49.07
+and latch nfet 0.42                                 49.51  48.62  49.92  53.19  47.48
+latch PMOS 0.42, input nfet 0.80                    49.09  47.45  49.52  52.43  46.59
+latch PMOS 0.42, input nfet 0.56, output PMOS 1.26  52.43  51.49  52.47  56.16  49.97
+and input hvt PMOS 0.63 instead                     53.28  52.44  53.15  57.43  51.10
+and output nfet 0.63 instead                        49.52  48.19  49.91  53.16  47.01
+and ring PMOS 1.0 instead of 1.3                    52.02  51.31  52.04  55.42  49.95
+and one latch PMOS unit instead of two              55.35  55.31  54.83  59.53  52.39
+two input units                                     45.78  41.85  48.07  46.40  45.40
+two input units, latch PMOS 0.55                    47.44  44.55  49.53  48.48  46.88
+three input units, latch PMOS 0.55                  49.10  47.58  50.33  51.22  47.95
+input nfet 0.42, latch PMOS 0.55                    50.28  49.74  50.94  53.04  49.11
+input nfet 0.42 (three units), latch PMOS 0.55      52.01  51.26  52.31  54.16  50.75
+input nfet 0.42 (three units), latch PMOS 0.65      51.18  49.99  51.98  52.86  50.28
+input nfet 0.42 (three units)                       50.35  48.81  51.57  52.51  49.56
+input nfet 0.42, latch PMOS 0.65 (chosen)           49.88  48.49  50.74  51.58  48.49
+==================================================  =====  =====  =====  =====  =====
+
+Two spreads had to shrink together: slow against fast, which a narrower latch
+PMOS cuts (its hvt delay on RING's falling path grows at low supply and cold),
+and sf against fs, which fewer or weaker input units cut. A narrower input nfet
+cut both. The chosen buffer keeps four input units, for the mismatch spread,
+and spans 48.49 % to 51.58 % over the five points. In the project itself, with
+the junction areas set for the new widths, the duty row gave 49.94 % at tt and
+the 16 mismatch samples 48.68 % to 51.18 % (sigma 0.641 %; ``signoff sim
+signoff/trng.toml duty --corner tt --samples 16``), and ``make crossings``
+gave 48.28 % to 51.59 % over its ten crossings, lowest at ss, 0 C, 1.62 V with
+the passives low and highest at sf, 0 C, 1.62 V (doc/crossings.rst).

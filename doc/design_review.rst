@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design by readers who had only the specification
 and the plan, and each finding was worked through with a concrete failing case.
 A second reading of the plan added cases C1 to C5, reviews of the first cut
-added cases F1 to F8, and D3 is the plan's row for the drawn core. The table
+added cases F1 to F8, and D3 is the plan's row for the drawn core. A review
+of the drawn core added cases E1 to E8, and a reading of the plan against its
+budgets cases G1 to G5 (G3 comes with the bit clock). The table
 keeps each case, its severity, the fix and the test or run that covers it now. A row whose part
 is not built yet names the part and stands in ``signoff/pending``.
 
@@ -29,10 +31,10 @@ is not built yet names the part and stands in ``signoff/pending``.
      - high
      - A white floor taken over the wrong bandwidth gives anything from
        115 ps to 1.8 ns for the same node.
-     - sigma_T = 2 sigma_d / s with the half-period weighting, the decision
-       window of the comparator (noise bandwidth 1/(2 t_d)), flicker parts
-       removed device by device, and the threshold resistors' share held
-       below kT/C_th.
+     - The white density at each trip point through the comparator's
+       decision response, a single pole at that crossing's delay (noise
+       bandwidth 1/(4 t_d), see E1), flicker parts removed device by device,
+       and the threshold resistors' share held within 1.5 kT/C_th (G5).
      - ``tests/test_noise.py``, ``tests/test_jitter.py`` and the ``jitter``
        bench.
    * - R3
@@ -115,9 +117,9 @@ is not built yet names the part and stands in ``signoff/pending``.
      - Slow transistors with MIM capacitance 11 % low raise the ramp slope by
        a quarter and can pull H_min(10) to 0.81.
      - The model must run slow transistors with low capacitance.
-     - Not built yet: the model. The jitter bench at that crossing (ss,
-       1.62 V, 0 C, resistors high, MIM low) estimated 784 ps, against the
-       215 ps of the case.
+     - Not built yet: the model. The jitter bench at ss, 0 C, 1.62 V with
+       resistors and MIM low (``make crossings``) estimated sigma_P at
+       464 ps, against the 215 ps of the case.
    * - C2
      - medium
      - The user drops EN right after taking the last bit, CK_SLOW stops, and
@@ -134,7 +136,9 @@ is not built yet names the part and stands in ``signoff/pending``.
        pull-downs centre the duty between sf and fs.
      - ``duty`` row at tt, slow and fast, ``duty_mismatch`` row over 16
        samples at tt (48.70 % to 51.24 % when it was added), and the sf and
-       fs points of ``make crossings`` (51.66 % and 48.53 %). Fixed by F4.
+       fs points of ``make crossings`` (51.66 % and 48.53 %). Fixed by F4,
+       and centred again by G4: 48.68 % to 51.18 % over 16 samples, 51.59 %
+       at sf, 0 C, 1.62 V and 48.49 % at fs, 70 C, 1.98 V.
    * - C4
      - medium
      - A late controller clock can take RAW while the sampler is still
@@ -209,10 +213,16 @@ is not built yet names the part and stands in ``signoff/pending``.
        netlist.
      - The core is drawn as three leaves (pump with C1, thresholds,
        comparator with its buffers) by ``layout/trng_josc.py``; trng_josc
-       joins them as a schematic. The comparator fault is planted in the
-       layout script.
+       joins them as a schematic. Of the planted faults, two are layout
+       faults in the layout script (the comparator's reference units drawn
+       0.5 um wide, the pump's gate line one unit short), which test that
+       LVS sees a drawn slip; one is a circuit fault in the bias cell, which
+       stays a schematic, and tests that a transistor row sees a slip that
+       LVS cannot (E5). The circuit fault that moves the model and the logic
+       fault are not built yet.
      - ``signoff/trng_josc.toml`` (DRC, LVS, a row on each leaf) and every
-       bench of ``signoff/trng.toml`` on the extracted leaves.
+       bench of ``signoff/trng.toml`` on the extracted leaves; the faults'
+       ``[[fault]]`` entries in both configurations.
    * - F7
      - medium
      - A slip in the layout script, such as a gate line that stops one
@@ -232,3 +242,121 @@ is not built yet names the part and stands in ``signoff/pending``.
      - Rows comp_delay_up and comp_delay_down of ``signoff/trng.toml`` and
        ``signoff/trng_josc.toml`` at tt, slow and fast on the extracted
        comparator.
+   * - E1
+     - high
+     - The jitter row printed (1/s1 + 1/s2) sigma_d, the rate at which timing
+       error accumulates per period (853.5 ps at tt on the schematic), as the
+       rms of one period, and its sinc² window credited the comparator's
+       noise above 100 MHz almost twice. A seeded noisy transient of the core
+       gave 587 ps rms per period and 704 ps accumulated.
+     - The row's figure is sigma_P, the rms of one period, with sigma_acc
+       printed beside it, both through a single pole at each crossing's
+       delay (design notes, Jitter row printed the accumulated rate). The
+       estimate lies 11 % under to 21 % over the review's noisy transients
+       of the extracted core; the deck runs code 6 and prints it.
+     - ``jitter`` row at tt, slow and fast (``jitter_ps``,
+       ``jitter_acc_ps``); ``tests/test_noise.py`` (sigma_P and sigma_acc
+       against a case worked by hand, unequal noise and slopes in both
+       orders, the pole's noise bandwidth). The model's sigma_D is not built
+       yet.
+   * - E2
+     - medium
+     - The ring, the bias cell and the bias lines between the cells carried
+       no wire load; 1 fF on each ring node and 0.5 fF on the skew buffer's
+       nets took T_r from 1148.9 ps to 1317.0 ps at tt.
+     - Every net of a schematic cell and every net between cells carries
+       0.1 fF per um of its floor plan's wire, at least 0.1 fF (README, Wire
+       loads). The ring was shortened and the skew buffer centred again (G2,
+       G4).
+     - ``duty`` and ``duty_mismatch`` rows; every bench that reads
+       trng_bias, trng_ring, trng_josc or trng_top.
+   * - E3
+     - medium
+     - The duty bench clocked the sampler from a kit clkbuf_2, while in the
+       IP CLK is CK_SLOW from the comparator's hvt buffer with the core's
+       wire and the controller on it. With that driver the duty at slow fell
+       by 1.8 % (46.94 % with the loads).
+     - The duty bench clocks the sampler through a copy of the CK_SLOW
+       buffer's devices with the core's 10 fF and 5 fF for the controller's
+       pin.
+     - ``tests/test_duty.py`` (the bench's buffer is the cell's, device by
+       device, and its wire is trng_josc's); ``duty`` rows.
+   * - E4
+     - medium
+     - At their 0.1 ns step the whole-circuit decks run the ring slower than
+       the duty sweep, by up to 10.5 % at fast, so their toggling count and
+       eps follow the time step rather than the circuit.
+     - No figure of the ring is taken from those decks, and the system
+       bench says beside eps and the transitions that they follow the ring
+       as simulated. Gear and a tighter xtrtol were run and neither held the
+       ring within 1 % for 10 % more CPU (design notes, Ring in the
+       whole-circuit decks). Each corner's pair is recorded there.
+     - ``system`` and ``system_d10`` benches (``ring_period_ps``, ``eps``)
+       against the ``duty`` bench's ``tr_ps``.
+   * - E5
+     - medium
+     - Both planted faults were patches on the layout script, which LVS
+       catches, so no fault tested a slip that only simulation can see.
+     - A circuit fault in the bias cell, which stays a schematic: its 4 uA
+       PMOS leg built from three of its four reference units, which slows
+       every PMOS source by a quarter.
+     - Fault ``tests/faults/bias_leg_unit_missing.patch``, caught by the
+       row ``comp_delay_up`` (``signoff/trng.toml``).
+   * - E6
+     - medium
+     - The pump's dump steering moves the shared cascode lines each half
+       period, so the swing at the crossing instants (81.7 mV at tt) is not
+       the DC trip points' (69.6 mV) and static block figures put the
+       period about 12 % off the whole circuit.
+     - The model is to take the swing, the slopes and the delays from the
+       running core (design notes, Period set by the running core). The
+       pump's idle path is redesigned after the specification stands.
+     - Not built yet: the model and its row ``model_period``.
+   * - E7
+     - low
+     - The 2.5 ns comparator delay rows cost about 180 uW of the 522 uW at
+       tt, while the delay term spreads by under 0.7 % of the period over
+       the corners.
+     - Deferred until the specification stands: a row on the delay's drift
+       and a comparator near 150 uW.
+     - ``power`` row (at most 600 uW) until then.
+   * - E8
+     - medium
+     - ``make run`` in a fresh clone stopped at once, because it did not
+       draw the layout that the whole-circuit decks read.
+     - ``make run`` and ``make signoff`` depend on ``make layout``.
+     - The README's two commands, run in a fresh clone with an empty HOME.
+   * - G1
+     - high
+     - A step that holds the whole circuit's ring within 1 % at fast would
+       add 30 to 40 minutes of CPU to CI, past its budget.
+     - The decks keep the 0.1 ns step (E4). Budgets stated once in the
+       README: 20 minutes on 8 cores, 90 minutes of CPU, never over 120.
+     - ``.ci/run``'s printed wall and CPU time; ``signoff/pending`` while
+       CPU is over 90 minutes.
+   * - G2
+     - medium
+     - Each ring node carries about 6.8 fF of devices, so its wire takes
+       T_r at slow near the plan's 1.9 ns (1809.8 ps with the loads).
+     - Ring stages 0.32 um long instead of 0.35 um: T_r 1097.1 ps at tt,
+       1573.7 ps at slow and 856.4 ps at fast.
+     - ``duty`` bench's ``tr_ps`` at tt, slow and fast.
+   * - G4
+     - low
+     - The wire loads and the real clock both lower the captured duty, so
+       the low side fails first (46.94 % at slow, 47.38 % at fs, 1.98 V,
+       70 C with the shortened ring).
+     - The skew buffer centred again: input nfets 0.42 um, latch PMOS
+       0.65 um (design notes, Ring and captured duty after the wire loads
+       and the real clock).
+     - ``duty`` rows at tt, slow and fast, ``duty_mismatch`` over 16
+       samples, and the duty bench at the ten crossings of ``make
+       crossings``.
+   * - G5
+     - low
+     - The threshold node is slightly active, so the resistors' noise there
+       can exceed kT/C_th (by up to 13.5 % in power at the fast corner's
+       upper trip point), and a check at kT/C would fail a sound design.
+     - The jitter bench allows 1.5 kT/C_th in power, which still refuses a
+       factor of 2.
+     - ``jitter`` bench at every corner; ``tests/test_jitter.py``.

@@ -197,3 +197,34 @@ def test_stopped_ring(skewed_waves):
     waves["v(ring)"] = np.full_like(skewed_waves["v(ring)"], SUPPLY)
     with pytest.raises(duty.DutyError, match="RING"):
         duty.ring_figures(waves)
+
+
+def instances(path, prefix):
+    """Device lines of a netlist whose name starts with prefix, as name -> words."""
+    lines = {}
+    for line in open(path):
+        words = line.split()
+        if words and words[0].lower().startswith(prefix):
+            lines[words[0].lower()] = words
+    return lines
+
+
+def test_bench_clock_copies_the_ck_slow_buffer():
+    """The duty bench clocks the sampler through the devices of CK_SLOW."""
+    nets = {"dir": "dir", "ckb": "ckb", "CK_SLOW": "clk", "VDDA": "vdda", "VSSA": "0"}
+    cell = instances("cells/trng_comp.spice", "xmk")
+    bench = instances("benches/duty.sp", "xmk")
+    assert len(cell) == 6
+    assert sorted(cell) == sorted(bench)
+    for name, words in cell.items():
+        mapped = [nets.get(word, word) for word in words[1:5]]
+        assert bench[name][1:5] == mapped, name
+        assert bench[name][5:] == words[5:], name
+
+
+def test_bench_clock_load_matches_the_core_wire():
+    """The bench's wire on CLK is the one that trng_josc puts on CK_SLOW."""
+    core = instances("cells/trng_josc.spice", "cwck")["cwck"]
+    bench = instances("benches/duty.sp", "cwck")["cwck"]
+    assert core[1:3] == ["CK_SLOW", "VSSA"]
+    assert bench[3] == core[3]

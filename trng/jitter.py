@@ -19,12 +19,11 @@ PART = re.compile(r"^onoise(?:\.m\.(?P<mos>.+)\.msky130_fd_pr__\w+\.(?P<mospart>
 # thresholds and the pump currents together, so its noise partly cancels in the
 # period, and the bench reference and drivers are not part of the IP.
 CREDITED = re.compile(r"^(xnthresh|xncomp)\.")
-LOOP = ["loop_period_ns", "loop_t_du_ns", "loop_t_dl_ns", "slope_up_v_per_us", "slope_down_v_per_us",
-        "cth_upper_ff", "cth_lower_ff"]
+LOOP = ["loop_t_du_ns", "loop_t_dl_ns", "slope_up_v_per_us", "slope_down_v_per_us", "cth_upper_ff", "cth_lower_ff"]
 # The resistors cannot give a passive node more than kT/C. The I_S3 cascode
-# and the comparator input make this node slightly active (up to 32 % over in
-# power at the fast corner's lower trip point), so 50 % in power is allowed,
-# which still refuses a factor of 2.
+# and the comparator input make this node slightly active (up to 13.5 % over
+# in power at the fast corner's upper trip point), so 50 % in power is
+# allowed, which still refuses a factor of 2.
 KTC_MARGIN = 1.5
 
 
@@ -61,24 +60,27 @@ def device_parts(vectors):
 
 
 def estimate(folder, temperature):
-    loop = dict(zip(LOOP, ngspice.need(ngspice.measures((folder / "run.log").read_text()), *LOOP)))
+    log = folder / "run.log"
+    if not log.is_file():
+        raise ValueError(f"{log} is missing")
+    loop = dict(zip(LOOP, ngspice.need(ngspice.measures(log.read_text()), *LOOP)))
     figures = {}
-    densities = {}
-    for side in ("upper", "lower"):
+    sigmas = {}
+    for side, delay in (("upper", "loop_t_du_ns"), ("lower", "loop_t_dl_ns")):
         frequency, white, share = spectra(folder / f"noise_{side}.raw")
-        densities[side] = white
+        sigmas[side] = noise.sigma_x(frequency, white, loop[delay] * 1e-9)
         shared = noise.integrate(frequency, share)
         bound = noise.ktc(loop[f"cth_{side}_ff"] * 1e-15, temperature)
+        figures[f"sigma_{side}_uv"] = sigmas[side] * 1e6
         figures[f"resistor_noise_{side}_uv"] = np.sqrt(shared) * 1e6
         figures[f"ktc_{side}_uv"] = np.sqrt(bound) * 1e6
         if shared > KTC_MARGIN * bound:
             raise ValueError(f"the threshold resistors give {np.sqrt(shared) * 1e6:.0f} uV at the {side} trip point, "
-                             f"above sqrt(kT/C) = {np.sqrt(bound) * 1e6:.0f} uV")
-    period = loop["loop_period_ns"] * 1e-9
-    sigma = noise.sigma_d(frequency, densities["upper"], densities["lower"], period,
-                          loop["loop_t_du_ns"] * 1e-9, loop["loop_t_dl_ns"] * 1e-9)
-    figures["sigma_d_uv"] = sigma * 1e6
-    figures["jitter_ps"] = 1e12 * noise.sigma_t(sigma, loop["slope_up_v_per_us"] * 1e6, loop["slope_down_v_per_us"] * 1e6)
+                             f"above sqrt({KTC_MARGIN:g} kT/C) = {np.sqrt(KTC_MARGIN * bound) * 1e6:.0f} uV")
+
+    slopes = (loop["slope_up_v_per_us"] * 1e6, loop["slope_down_v_per_us"] * 1e6)
+    figures["jitter_ps"] = 1e12 * noise.sigma_p(sigmas["upper"], sigmas["lower"], *slopes)
+    figures["jitter_acc_ps"] = 1e12 * noise.sigma_acc(sigmas["upper"], sigmas["lower"], *slopes)
     return figures
 
 
@@ -87,7 +89,7 @@ def main():
     temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not np.isfinite(temperature):
         raise ValueError("SIGNOFF_TEMP is not set")
-    print(f"estimating white jitter from {folder}", flush=True)
+    print(f"white jitter from {folder}, an estimate from .noise at both trip points", flush=True)
     for name, value in estimate(folder, temperature).items():
         print(f"{name} = {value:.6g}")
 

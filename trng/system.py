@@ -114,6 +114,9 @@ def main(argv=None):
     figures, bits = {"toggle": toggle, "wakes": wakes, "rate": rate}[arguments.kind](columns, vdd)
     label = {"toggle": "raw bits sampled", "wakes": "first released bit of wake 3", "rate": "released bits"}[arguments.kind]
     print(f"{label}: {''.join('1' if bit else '0' for bit in bits)}")
+    if "eps" in figures:
+        print("eps, ring_period_ps and the transitions follow the ring as this deck simulates it, "
+              "not the duty sweep's ring period")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -37,7 +37,7 @@ MIM low).
 |---|---|---|---|---|
 | period (10 MHz setting) | 75 to 125 ns | 87.3 to 107.9 ns (codes 6, 3, 12) | 90.6 to 103.7 ns (codes 9, 5, 15) | slow |
 | period with mismatch, 16 samples | 75 to 125 ns | 86.0 to 108.8 ns | not run | slow |
-| jitter, white, both crossings | at least 150 ps | 769 ps (an estimate from .noise) | 840 ps (fourth comparator design) | fast |
+| jitter, white, rms of one period | at least 150 ps | 552.8 ps (an estimate from .noise, code 6; 657.0 ps accumulated) | not run since the single-pole estimate | fast |
 | startup, enable to first CK_SLOW edge | at most 1000 ns | 434 ns | 410 ns (fourth comparator design) | slow |
 | toggling, RAW over 128 periods | at least 2 | 16 transitions | 42 (fourth comparator design) | tt |
 | rate at default settings | 0.9 to 1.1 Mb/s | 1.015 Mb/s | 1.121 Mb/s at the same code 6 | tt only |
@@ -92,9 +92,9 @@ typical.
 
 The oscillator core is drawn as three leaves by `layout/trng_josc.py` (`make
 layout`, into `build/gds`), from layers, with the primitives of
-`layout/devices.py`. trng_josc stays a schematic that joins them, with estimated
-loads on the four nets between the leaves (ramp 20 fF, vth 3 fF, dir and
-CK_SLOW 10 fF each). The bias cell, the ring and the controller are not drawn.
+`layout/devices.py`. trng_josc stays a schematic that joins them, with
+estimated wire loads on the nets between the leaves (see Wire loads). The bias
+cell, the ring and the controller are not drawn.
 `signoff run signoff/trng_josc.toml` checks each leaf with the kit's KLayout
 deck and Magic's rules, matches it with netgen, extracts its wiring
 capacitance, and runs one bench on each leaf alone at tt, slow and fast.
@@ -114,6 +114,22 @@ same devices.
 ![The three leaves: pump with C1, thresholds, comparator](doc/trng_josc_layout.png)
 
 The picture is drawn by `doc/plot_layout.py` (`make plots`).
+
+## Wire loads
+
+Every net of a cell that stays a schematic (trng_bias, trng_ring, trng_josc,
+trng_top), and every net between cells, carries one capacitor to VSSA of
+0.1 fF per um of wire, at least 0.1 fF, for the length that a floor plan of the
+cell gives. The rate is the kit's li1 and met1 capacitance of a minimum-width
+wire over substrate with both fringes (87.7 aF/um and 84.7 aF/um in Magic's
+sky130A tech file), rounded up. Each cell gives its floor plan in a comment
+beside its loads, named `cw` and the net. The three drawn leaves carry their
+own extracted wiring instead. The loads of trng_josc are ramp 6 fF, vth 3 fF,
+dir and CK_SLOW 10 fF each, vbp and vbpc 12 fF each, vbn and vbnc 2 fF each,
+EN 2 fF and each TRIM bit 4 fF; trng_top adds EN 15 fF, IREF 2 fF, RING 2 fF
+and RAW 3 fF. The duty bench clocks the sampler through a copy of the
+comparator's CK_SLOW buffer with the 10 fF of the core's wire and 5 fF for the
+controller's pin.
 
 ## Getting started
 
@@ -180,7 +196,7 @@ mirrors. R2 is trimmed in 16 steps from 0.70 to 1.38 of its nominal value.
 | Bench | What it runs | Figures |
 |---|---|---|
 | period | trim search at 27 C, 1.8 V on the corner's process and mismatch sample, then the period at the corner | `period_ns`, `trim_code` |
-| jitter | `.noise` at both trip points of the core held open loop, and the period, slopes and delays of the running core | `jitter_ps` (an estimate from .noise) |
+| jitter | `.noise` at both trip points of the core held open loop, and the slopes and delays of the running core, at trim code 6 | `jitter_ps` (sigma_P, the rms of one period), `jitter_acc_ps` (sigma_acc, the accumulated rate), `trim_code` (estimates from .noise) |
 | system | whole circuit at DEC = 1 with the controller: start-up, first bit and 128 periods of RAW | `t_osc_start_ns`, `t_first_bit_us`, `transitions`, `eps` |
 | wakes | whole circuit with the controller: a wake, a disable mid-ramp, a second wake, a re-enable after 20 ns low | `wake2_shift_ns`, `release_edges` |
 | system_d10 | whole circuit at the default settings, first 8 releases | `rate_mbps`, `eps` |
@@ -200,11 +216,18 @@ toggling and rate figures depend on eps, which both benches print.
 
 The jitter estimate credits only the white noise of the threshold network and
 the comparator. The bias moves the thresholds and the pump currents together, so
-its noise is left out, as is the pump's current noise on C1. The estimate is
-sigma_T = (1/s1 + 1/s2) sigma_d, with sigma_d^2 the integral of the white
-input-referred density times 4 sin^2(pi f T/2) and the comparator's averaging
-window sinc^2(f t_d). The resistors' share at each trip point is checked against
-kT/C of the threshold node.
+its noise is left out, as is the pump's current noise on C1. At each trip point
+the white input-referred density is taken through the comparator's decision
+response, a single pole at that crossing's own delay (noise bandwidth
+1/(4 t_d)), which gives sigma_u and sigma_l. Adjacent periods share an upper
+crossing, so the rms of one period is sigma_P^2 = sigma_u^2 (1/s1^2 + 1/s2^2) +
+sigma_l^2 (1/s1 + 1/s2)^2 (the row's figure), while the phase walks at
+sigma_acc^2 = (sigma_u^2 + sigma_l^2)(1/s1 + 1/s2)^2 a period. Against seeded
+noisy transients of the core the estimate lies between 11 % under and 21 % over
+(design notes, Jitter row printed the accumulated rate). The deck runs trim
+code 6 at every corner, while the 10 MHz setting is code 3 at slow and 12 at
+fast. The resistors' share at each trip point is checked against kT/C of the
+threshold node.
 
 ## Open items
 
