@@ -101,6 +101,11 @@ xmx2 x1 m2 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.094
 xmp3off p3 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmx1off x1 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmcmpoff cmp enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* discharge m2 while disabled
+* After a short sleep the lvt diode leaves m2 near 0.2 V, and at the next wake
+* xmx pulls x1 down before the stages are biased, which gave a runt CK_SLOW
+* edge 158 ns after enable at fast.
+xmm2off m2 enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output stage, tripping where x1 balances, its drains are cmp
 * A copy of xmp against three units of the m1 mirror trips cmp at x1 = p3.

@@ -590,3 +590,21 @@ the 16 mismatch samples 48.68 % to 51.18 % (sigma 0.641 %; ``signoff sim
 signoff/trng.toml duty --corner tt --samples 16``), and ``make crossings``
 gave 48.28 % to 51.59 % over its ten crossings, lowest at ss, 0 C, 1.62 V with
 the passives low and highest at sf, 0 C, 1.62 V (doc/crossings.rst).
+
+Runt CK_SLOW edge after a short sleep
+-------------------------------------
+With the new wire loads and ring, the wakes bench at fast (``signoff run
+signoff/trng.toml`` in ``.ci/run`` on a clean clone) gave 169.2 ns for
+wake_repeat: the second wake, 300 ns after a disable mid-ramp, showed a 13 ns
+CK_SLOW pulse 158 ns after enable and its real first edge 325.7 ns after enable,
+where the first wake's came at 327.4 ns. The same deck with every wire load
+removed, with the bias-line loads alone removed and with the EN loads alone
+removed still showed the pulse, so the loads only moved the phase at which the
+core was disabled. Comparing every node at the two enables showed the third
+stage's diode nodes m1 and m2 at 0.22 V after the short sleep (0.03 V at
+power-up): their lvt diodes discharge them only in weak inversion. At the wake
+xmx then pulls x1 down before the stages are biased, and cmp rises for one
+moment. An nfet that holds m2 at VSSA while disabled, drawn under xmd2, removes
+the pulse: in that deck the second wake's first edge came 8.5 ns before the
+first wake's. m1 is left as it is, because its charge holds cmp low and x1
+high at the wake.

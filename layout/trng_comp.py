@@ -322,6 +322,15 @@ def draw(layout):
         canvas.rect("met1", min(diode["gate"].x0, mirror["gate"].x0), diode["gate"].y0,
                     max(diode["sd"][1].x1, mirror["gate"].x1), diode["gate"].y1)
 
+    # place the m2 discharge under xmd2, its drain on the diode's, its gate down to enb
+    # The source shares xmd2's strip to VSSA, and the gate pad sits below so
+    # that the drain strip can rise straight onto m2.
+    mm2off = canvas.mos(4.6, 3.3, "n", 0.42, 0.15, 1, "", "bottom")
+    stretch(canvas, mm2off["sd"][0], md2["sd"][0].y0)
+    stretch(canvas, mm2off["sd"][1], md2["sd"][1].y0)
+    via(canvas, mm2off["gate"].cx, mm2off["gate"].cy)
+    canvas.wire("met2", [(mm2off["gate"].cx, mm2off["gate"].cy), (mm2off["gate"].cx, ENB_BUS)], 0.2)
+
     # bring m1 down onto the xmc gates and over to xmbn on met3
     m1_x, m2_x = q_strips[0].cx, q_strips[2].cx
     canvas.rect("met1", m1_x - 0.16, mc["gate"].y0, mc["gate"].x1, mc["gate"].y1)
