@@ -41,9 +41,11 @@ crossings: setup rtl layout
 clean:
 	rm -rf build
 
-# Redraw the plots in the README: the thresh bench at typical and the drawn core
+# Redraw the plots of the README and the datasheet: the thresh bench at
+# typical, the drawn core, and the run folders of the last `make signoff`
 plots: setup layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim $(CONFIG) thresh --corner tt
 	$(PYTHON) doc/plot_core.py
 	$(PYTHON_EXE) doc/plot_layout.py build/gds doc/trng_josc_layout.png
+	$(PYTHON) doc/plot_datasheet.py build/signoff/trng/spec

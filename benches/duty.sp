@@ -18,8 +18,10 @@ ven enb 0 pwl(0 {vdd} {ten} {vdd} {ten+0.2n} 0)
 xen enb 0 0 vdda vdda en sky130_fd_sc_hd__inv_2
 
 * load RING with the sampler and an estimated wire
-xring vddr_ring 0 en ring trng_ring
+xring vddr_ring 0 en ring ring_ctrl trng_ring
 cwire ring 0 2f
+cwringctrl ring_ctrl 0 3f
+cwctrlring ring_ctrl 0 2f
 xsample clk ring 0 0 vddr vddr q sky130_fd_sc_hd__dfxtp_1
 
 * drive dir from a kit buffer, parked low until the sweep
@@ -30,7 +32,8 @@ cwdir dir 0 10f
 
 * copy the comparator's CK_SLOW buffer and its loads
 * The sampler's clock edge moves the captured duty, so CLK comes from the same
-* devices as CK_SLOW in trng_comp, with the core's wire and the controller's pin.
+* devices as CK_SLOW in trng_comp, with the core's wire and the first stage of
+* the bit clock pin's buffer, as CK_SAMPLE has them in trng_top.
 xmk1p ckb dir vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xmk1n ckb dir 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmk2p0 clk ckb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3.36 l=0.35 ad=0.756 as=0.9744 pd=3.81 ps=7.3
@@ -38,7 +41,11 @@ xmk2p1 clk ckb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3.36 l=0.35 ad=0.756 as=0
 xmk2n0 clk ckb 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.35 ad=0.378 as=0.4872 pd=2.13 ps=3.94
 xmk2n1 clk ckb 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.35 ad=0.378 as=0.4872 pd=2.13 ps=3.94
 cwck clk 0 10f
-cwctrl clk 0 5f
+
+* load CLK with the first stage of the bit clock pin's buffer
+xmpk1 ckpb clk vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnk1 ckpb clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cckpb ckpb 0 8f
 
 * set the crossing level for the period estimate
 vhalf half 0 {vddr/2}

@@ -13,7 +13,7 @@ xcomp VDDA VSSA EN vbp vbpc ramp vth dir CK_SLOW trng_comp
 * Pump, thresholds and comparator stand in one row in that order, with the
 * bias cell below the pump. ramp crosses the threshold leaf to the input pair,
 * dir runs back to SW3 and the pump's switches, and CK_SLOW leaves the
-* comparator for the sampler and the controller.
+* comparator for the sampler and the bit clock buffer.
 cwramp ramp VSSA 6f
 cwvth vth VSSA 3f
 cwdir dir VSSA 10f

@@ -1,6 +1,6 @@
 * Gated ring oscillator
 
-.subckt trng_ring VDDR VSSA EN RING
+.subckt trng_ring VDDR VSSA EN RING RING_CTRL
 
 * NAND gate, EN and loop
 * Ring stages use l = 0.32 so that five of them with their wire loads give
@@ -47,13 +47,19 @@ xmtp1 ra VSSA rb VDDR sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15 ad=0.1595 as=0.1
 * which holds the slow corner up against the slow CK_SLOW edge there: 0.65 um
 * gives 48.5 % at slow and 50.7 % at fast, 0.75 um gave 46.6 % and 49.9 %.
 xmcp0 rc rb VDDR VDDR sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xmcn0 rc rb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xmcn0 rc rb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
 xmcp1 rc rb VDDR VDDR sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xmcn1 rc rb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xmcn1 rc rb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
 
 * output stage, RING high while disabled
 xmop RING rc VDDR VDDR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmon RING rc VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* tap for the controller's wait counter
+* It hangs on n3, away from n1 and the skew buffer, so that the sampler's D net
+* keeps its own load. RING_CTRL is high while the ring is stopped.
+xmkp RING_CTRL n3 VDDR VDDR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkn RING_CTRL n3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wire loads, 0.1 fF/um and at least 0.1 fF
 * The stages sit in one row at a 1.5 um pitch (2.3 um for the NAND) with PMOS

@@ -608,3 +608,30 @@ moment. An nfet that holds m2 at VSSA while disabled, drawn under xmd2, removes
 the pulse: in that deck the second wake's first edge came 8.5 ns before the
 first wake's. m1 is left as it is, because its charge holds cmp low and x1
 high at the wake.
+
+Captured duty after the bit clock buffer and the ring tap
+---------------------------------------------------------
+The controller's wait counter takes the ring from an inverter on n3, and
+CK_SLOW became a pin through a buffer of its own, hung on the sampler's clock
+net CK_SAMPLE. Each step moved the captured duty (duty bench, schematic ring
+and sampler, ``signoff sim`` at tt, slow and fast, the sf and fs crossings, and
+16 mismatch samples at tt):
+
+===================================================  =====  =====  =====  =====  =====  ================
+case                                                 tt     slow   fast   sf     fs     16 samples
+===================================================  =====  =====  =====  =====  =====  ================
+skew buffer as chosen above, no tap, no pin buffer   49.94  48.49  50.74  51.58  48.49  48.68 to 51.18
+tap on n3, a kit clkbuf_4 on CK_SAMPLE               49.38  48.05  50.15  51.36  48.59  47.50 to 51.03
+and a minimum first stage instead of the clkbuf_4    49.50  48.16  50.32  51.48  48.48
+and latch nfets 0.72 um instead of 0.64 um           49.82  48.21  50.74  51.47  49.11  47.84 to 51.59
+and the controller clocked from CK_SLOW              49.82  49.05  50.75  51.89  49.11  48.26 to 51.59
+===================================================  =====  =====  =====  =====  =====  ================
+
+The tap alone took about 0.45 % off the duty and 2.8 % off the ring's rate
+(T_r 1127.8 ps at tt), and ring with tap draws 184.3 uW at tt. The spread over
+the mismatch samples grew from sigma 0.641 % to 0.972 % with the tap and the
+pin buffer's first stage; the cause was not found. Clocking the controller
+from the buffered pin took its 5 fF off CK_SAMPLE, and also makes BIT and
+VALID change after the pin's rising edge: with the controller on CK_SAMPLE,
+VALID rose 0.5 ns before the pin's edge and the wakes bench counted 17 edges
+to the first bit after a 20 ns drop.

@@ -360,3 +360,57 @@ is not built yet names the part and stands in ``signoff/pending``.
      - The jitter bench allows 1.5 kT/C_th in power, which still refuses a
        factor of 2.
      - ``jitter`` bench at every corner; ``tests/test_jitter.py``.
+   * - D1
+     - high
+     - EN falling just before a CK_SLOW edge at DEC = 1 reached the release
+       logic through an asynchronous clear inside the run count's setup
+       window, so each bit of the count could settle on its own.
+     - The repetition state (run count, last released bit, ALARM) is cleared
+       by RST_N alone, and the warm-up and decimation counters clear
+       synchronously from the synchronised EN. The synchroniser's first
+       stage is still cleared by EN and its second stage while EN_CORE is
+       low; neither reaches the run count except through a clocked stage.
+       VALID and BIT, which feed nothing, clear at once.
+     - ``ctrl_tb`` case en_phase (EN dropped at 19 phases of CK_SLOW, at
+       1 ps either side of each edge, count checked against the reference).
+   * - D2
+     - high
+     - With the bias on the EN pin, EN falling while CK_SLOW is high left
+       the comparator output floating high, the ramp was never reset, and a
+       dead oscillator would keep the enable on for good.
+     - EN goes to the controller alone. Its EN_CORE enables the bias, the
+       core and the ring, rises with EN, falls only while CK_SLOW is low
+       after its last update, and falls after at most 512 ring periods when
+       CK_SLOW has stopped (a ripple divider on the ring's tap).
+     - ``ctrl_tb`` cases gated, stop_high and stop_low; the ``wakes`` rows
+       and ``idle`` row on the whole circuit.
+   * - D4
+     - medium
+     - A model compared with a transient of the core alone would leave out
+       the ring and sampler on the shared ground, the CK_SLOW load and the
+       controller's enable.
+     - The model bench takes its reference period from trng_top with the
+       controller for about 1 us at the searched trim code.
+     - Row ``model_period`` at tt, slow and fast.
+   * - D5
+     - medium
+     - A run of 24 equal bits starts at about 1.2e-7 of the released bits
+       from an ideal source, so a patch would lose its source for good if
+       only a power-on reset cleared ALARM.
+     - A low pulse of RST_N clears ALARM and the count; the datasheet states
+       the false-alarm rate.
+     - ``ctrl_tb`` cases stuck_0 and stuck_1 (ALARM, RST_N pulse, releases
+       again); fault ``tests/faults/repetition_cutoff_late.patch`` (ALARM at
+       25), caught by the row ``ctrl_bench``.
+   * - G3
+     - medium
+     - CK_SLOW was both the sampler's clock and the bit clock pin, so a
+       consumer's wire moved the captured duty, and at DEC = 1 a consumer
+       could not tell consecutive bits apart.
+     - CK_SLOW is a pin through a buffer of its own (at most 200 fF), whose
+       minimum first stage is the only thing it adds to the sampler's clock
+       net CK_SAMPLE. The controller is clocked from the pin, so BIT and
+       VALID change just after its rising edge.
+     - ``duty`` bench with the buffer's first stage on its clock
+       (``tests/test_duty.py`` checks it against trng_top); the whole-circuit
+       benches with 200 fF on the pin.

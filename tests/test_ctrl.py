@@ -142,7 +142,10 @@ def test_cosim_deck(tmp_path):
 
     # Check the figures
     figures = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
-    assert "t_first_valid_us" in figures and "releases" in figures
+    assert {"t_first_valid_us", "releases", "t_core_off_us"} <= figures.keys()
     # CK_SLOW rises first at 0.3 us, so edge 18 is at 2.0 us.
     assert abs(float(figures["t_first_valid_us"]) - 2.0) < 0.001
     assert int(float(figures["releases"])) == 8
+    # EN falls 20 ns after the edge at 5.0 us, so the core stops with the
+    # falling edge after the next rising edge
+    assert abs(float(figures["t_core_off_us"]) - 5.15) < 0.001

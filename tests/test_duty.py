@@ -228,3 +228,14 @@ def test_bench_clock_load_matches_the_core_wire():
     bench = instances("benches/duty.sp", "cwck")["cwck"]
     assert core[1:3] == ["CK_SLOW", "VSSA"]
     assert bench[3] == core[3]
+
+
+def test_bench_clock_and_ring_loads_match_the_top():
+    """CK_SAMPLE and RING_CTRL carry trng_top's loads in the bench."""
+    top = instances("cells/trng_top.spice", "")
+    bench = instances("benches/duty.sp", "")
+    assert top["cwringctrl"][1:3] == ["RING_CTRL", "VSSA"]
+    assert bench["cwringctrl"][3] == top["cwringctrl"][3]
+    for name in ("xmpk1", "xmnk1"):
+        assert top[name][2] == "CK_SAMPLE" and bench[name][2] == "clk"
+        assert bench[name][5:] == top[name][5:]

@@ -1,5 +1,8 @@
 * TRNG controller co-simulation
-* Nodes CK_SLOW RST_N EN RAW DEC0 DEC1 DEC2 DEC3 in, BIT VALID ALARM out, param vdd
+* Nodes CK_SLOW RING_CTRL RST_N EN RAW DEC0 DEC1 DEC2 DEC3 in,
+* EN_CTRL BIT VALID ALARM out, param vdd
+* EN_CTRL is the controller's enable of the bias, the core and the ring, and
+* EN reaches only the controller.
 
 * Bridge models
 * Every bridge and the d_cosim instance default to 1 ns of delay. Set them
@@ -12,13 +15,13 @@
 + sim_args=["$ROOT/build/rtl/trng_ctrl_cosim.vvp"]
 
 * Convert inputs
-actrl_in [CK_SLOW RST_N EN RAW DEC0 DEC1 DEC2 DEC3]
-+ [ctrl_clk ctrl_rst_n ctrl_en ctrl_raw ctrl_dec0 ctrl_dec1 ctrl_dec2 ctrl_dec3] ctrl_adc
+actrl_in [CK_SLOW RING_CTRL RST_N EN RAW DEC0 DEC1 DEC2 DEC3]
++ [ctrl_clk ctrl_ring ctrl_rst_n ctrl_en ctrl_raw ctrl_dec0 ctrl_dec1 ctrl_dec2 ctrl_dec3] ctrl_adc
 
 * Run the controller
 * Vector bits enter most significant first, see rtl/trng_ctrl_cosim.sv.
-actrl [ctrl_dec3 ctrl_dec2 ctrl_dec1 ctrl_dec0 ctrl_raw ctrl_en ctrl_rst_n ctrl_clk]
-+ [ctrl_alarm ctrl_valid ctrl_bit] ctrl_vvp
+actrl [ctrl_dec3 ctrl_dec2 ctrl_dec1 ctrl_dec0 ctrl_raw ctrl_en ctrl_rst_n ctrl_ring ctrl_clk]
++ [ctrl_alarm ctrl_valid ctrl_bit ctrl_en_core] ctrl_vvp
 
 * Drive outputs
-actrl_out [ctrl_bit ctrl_valid ctrl_alarm] [BIT VALID ALARM] ctrl_dac
+actrl_out [ctrl_en_core ctrl_bit ctrl_valid ctrl_alarm] [EN_CTRL BIT VALID ALARM] ctrl_dac

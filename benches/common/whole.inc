@@ -18,9 +18,18 @@ rtietrim1lo TRIM1 PIN_LO {trim1 > 0.5 ? 1e12 : 1}
 rtietrim0hi TRIM0 PIN_HI {trim0 > 0.5 ? 1 : 1e12}
 rtietrim0lo TRIM0 PIN_LO {trim0 > 0.5 ? 1e12 : 1}
 
-* analog top
-xtop VDDA VDDR 0 EN IREF TRIM3 TRIM2 TRIM1 TRIM0 CK_SLOW RAW trng_top
+* controller's enable through its output cell
+* The bridge is ideal, so a kit buffer on the logic supply gives the analog
+* enables a real edge and source impedance.
+xctrlen EN_CTRL 0 0 VDIG VDIG EN_CORE sky130_fd_sc_hd__buf_2
 
-* controller clock and data inputs, estimated
+* analog top, enabled by the controller's EN_CORE
+xtop VDDA VDDR 0 EN_CORE IREF TRIM3 TRIM2 TRIM1 TRIM0 CK_SLOW RING_CTRL RAW trng_top
+
+* bit clock consumer at the pin's largest load
+cpin CK_SLOW 0 200f
+
+* controller clock, ring and data inputs, estimated
 cwctrl CK_SLOW 0 5f
+cwctrlring RING_CTRL 0 2f
 cwctrlraw RAW 0 2f

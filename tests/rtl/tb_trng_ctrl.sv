@@ -10,20 +10,24 @@ module tb_trng_ctrl;
     localparam int FIRST_RELEASE = WARMUP + 2;
 
     logic       clk = 1'b0;
+    logic       ring = 1'b0;
     logic       rst_n;
     logic       en = 1'b1;
     logic       raw = 1'b0;
     logic [3:0] dec = 4'd0;
+    logic       en_core;
     logic       bit_out;
     logic       valid;
     logic       alarm;
 
     trng_ctrl #(.WARMUP(WARMUP)) dut (
         .clk    (clk),
+        .ring   (ring),
         .rst_n  (rst_n),
         .en     (en),
         .raw    (raw),
         .dec    (dec),
+        .en_core(en_core),
         .bit_out(bit_out),
         .valid  (valid),
         .alarm  (alarm)
@@ -81,6 +85,14 @@ module tb_trng_ctrl;
         else if (alarm !== 1'b0)
             fail({"alarm raised ", where});
     endtask
+
+    // Run a 1 ns ring while the core is on
+    // The controller drops en_core 512 ring periods after en falls with clk
+    // stopped, well inside the 700 ns from a sleep to the next wake.
+    always begin
+        #0.5;
+        ring = (en_core === 1'b1) ? ~ring : 1'b0;
+    end
 
     // Drive raw like the sampler
     // A new sample appears 0.4 ns after each rising edge. The hostile mode

@@ -166,14 +166,15 @@ the ranges that CI does not cover (see `doc/crossings.rst`).
 | VDDA | supply | Analog core, 1.62 V to 1.98 V |
 | VDDR | supply | Ring and sampler, same voltage as VDDA |
 | VSSA | ground | |
-| IREF | in | Reference current, 1 uA sunk; disconnected while EN is low |
-| EN | in | Enable. The ramp, the bias and the ring are held in a fixed state while it is low. |
+| IREF | in | Reference current, 1 uA sunk; disconnected while the IP is disabled |
+| EN | in | Enable, to the controller alone. The controller's enable raises the bias, the core and the ring at once with EN, and drops them only while the slow clock is low after its last update (or after at most 512 ring periods if the slow clock has stopped). |
 | TRIM[3:0] | in | R2 trim, set once at test to the code nearest 100 ns at 27 C and 1.8 V |
-| RST_N | in | Power-on reset of the controller |
+| RST_N | in | Power-on reset of the controller; a low pulse also clears ALARM and the repetition count |
 | DEC[3:0] | in | Decimation D, taken while the controller is held in reset; 0 means 16 |
-| BIT | out | Released bit, held until the next release |
+| CK_SLOW | out | Bit clock, the slow clock through a buffer of its own; at most 200 fF of load |
+| BIT | out | Released bit, changing just after a rising edge of CK_SLOW and held until the next release; take it on the falling edge of CK_SLOW while VALID is high |
 | VALID | out | High for one CK_SLOW period with each released bit; low while EN is low |
-| ALARM | out | Repetition-count alarm; driven low in this release |
+| ALARM | out | Repetition-count alarm: high after 24 equal released bits in a row, counted across wakes, until a low pulse of RST_N |
 
 ## Operation
 
