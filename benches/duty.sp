@@ -18,7 +18,7 @@ ven enb 0 pwl(0 {vdd} {ten} {vdd} {ten+0.2n} 0)
 xen enb 0 0 vdda vdda en sky130_fd_sc_hd__inv_2
 
 * load RING with the sampler and an estimated wire
-xring vddr_ring 0 en ring ring_ctrl trng_ring
+xring vddr_ring 0 en en ring ring_ctrl trng_ring
 cwire ring 0 2f
 cwringctrl ring_ctrl 0 3f
 cwctrlring ring_ctrl 0 2f

@@ -1,6 +1,6 @@
 * Gated ring oscillator
 
-.subckt trng_ring VDDR VSSA EN RING RING_CTRL
+.subckt trng_ring VDDR VSSA EN EN_PIN RING RING_CTRL
 
 * NAND gate, EN and loop
 * Ring stages use l = 0.32 so that five of them with their wire loads give
@@ -55,11 +55,15 @@ xmcn1 rc rb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ad=0.2088 as=0.2088 
 xmop RING rc VDDR VDDR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmon RING rc VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* tap for the controller's wait counter
+* tap for the controller's wait counter, a NOR of n3 and the EN pin
 * It hangs on n3, away from n1 and the skew buffer, so that the sampler's D net
-* keeps its own load. RING_CTRL is high while the ring is stopped.
-xmkp RING_CTRL n3 VDDR VDDR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* keeps its own load. It toggles only while EN is low and the ring still runs,
+* because a 1 GHz input to the controller made every whole-circuit deck about
+* twice as slow. RING_CTRL is high while the ring is stopped.
+xmkp RING_CTRL n3 kp VDDR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkpe kp EN_PIN VDDR VDDR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkn RING_CTRL n3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkne RING_CTRL EN_PIN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wire loads, 0.1 fF/um and at least 0.1 fF
 * The stages sit in one row at a 1.5 um pitch (2.3 um for the NAND) with PMOS
@@ -76,5 +80,6 @@ cwns ns VSSA 0.1f
 cwra ra VSSA 0.6f
 cwrb rb VSSA 0.7f
 cwrc rc VSSA 0.4f
+cwkp kp VSSA 0.1f
 
 .ends trng_ring

@@ -1,10 +1,10 @@
 * TRNG analog top
 
-.subckt trng_top VDDA VDDR VSSA EN_CORE IREF TRIM3 TRIM2 TRIM1 TRIM0 CK_SLOW RING_CTRL RAW
+.subckt trng_top VDDA VDDR VSSA EN EN_CORE IREF TRIM3 TRIM2 TRIM1 TRIM0 CK_SLOW RING_CTRL RAW
 
 xbias VDDA VSSA EN_CORE IREF vbn vbp vbnc vbpc trng_bias
 xjosc VDDA VSSA EN_CORE TRIM3 TRIM2 TRIM1 TRIM0 vbn vbp vbnc vbpc CK_SAMPLE trng_josc
-xring VDDR VSSA EN_CORE RING RING_CTRL trng_ring
+xring VDDR VSSA EN_CORE EN RING RING_CTRL trng_ring
 
 * sampler on the ring supply
 xsampler CK_SAMPLE RING VSSA VSSA VDDR VDDR RAW sky130_fd_sc_hd__dfxtp_1
@@ -33,6 +33,7 @@ xmnk23 CK_SLOW ckpb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 cwring RING VSSA 2f
 cwraw RAW VSSA 3f
 cwen EN_CORE VSSA 15f
+cwenpin EN VSSA 10f
 cwiref IREF VSSA 2f
 cwckpb ckpb VSSA 0.5f
 cwringctrl RING_CTRL VSSA 3f

@@ -219,7 +219,7 @@ def test_whole_circuit_deck_replaces_its_control_section():
     text = model_bench.block_deck((ROOT / model_bench.WHOLE_DECK).read_text(), "h", "n", 7,
                                   model_bench.whole_control(1.8))
     assert text.count(".control") == 1 and text.count(".endc") == 1
-    assert "set xtrtol=7" in text and "rise=5" in text and "wrdata" not in text
+    assert "set xtrtol=7" in text and "rise=4" in text and "wrdata" not in text
     with pytest.raises(ValueError):
         model_bench.block_deck("Title\n.end\n", "h", "n", None, model_bench.whole_control(1.8))
 
@@ -236,6 +236,14 @@ def test_deck_writes_out_the_project_includes_and_sets_root(tmp_path):
     assert ".include /h.spice" in text and "trim2=1" in text
     with pytest.raises(OSError):
         model_bench.block_deck(deck.replace("outer.inc", "missing.inc"), "/h.spice", "/n.spice", 5, root=tmp_path)
+
+
+def test_duty_sweep_keeps_its_span_with_fewer_edges():
+    text = model_bench.shorter_sweep((ROOT / model_bench.DUTY_DECK).read_text())
+    assert "ring_period/165" in text and "200*period" in text and "tran 5p" in text
+    assert 200 / 165 == pytest.approx(290 / 240, rel=0.01)
+    with pytest.raises(ValueError):
+        model_bench.shorter_sweep("Title\nlet period = 2*ring_period\n.end\n")
 
 
 def test_turning_points_go_into_the_closed_loop_run():
@@ -277,14 +285,14 @@ def test_whole_circuit_period_from_a_log():
     text = (CASES / "whole.log").read_text()
     assert model_bench.whole_period(text) == pytest.approx(101.2e-9, rel=1e-6)
     with pytest.raises(ngspice.SimulationError):
-        model_bench.whole_period(text.replace("whole_edge5_s = 8.399e-07", "whole_edge5_s = 8.3.99e-07"))
+        model_bench.whole_period(text.replace("whole_edge4_s = 7.387e-07", "whole_edge4_s = 7.3.87e-07"))
     dead = "Instance: actrl   Message: Warning: mismatched XSPICE/co-simulator input counts: 9/0.\n"
     with pytest.raises(ngspice.SimulationError, match="controller"):
         model_bench.whole_period(dead + text)
     with pytest.raises(ngspice.SimulationError):
-        model_bench.whole_period(text.replace("whole_edge4_s = 7.387e-07\n", ""))
+        model_bench.whole_period(text.replace("whole_edge3_s = 6.375e-07\n", ""))
     with pytest.raises(ngspice.SimulationError):
-        model_bench.whole_period(text.replace("7.387e-07", "6.400e-07"))
+        model_bench.whole_period(text.replace("6.375e-07", "5.400e-07"))
 
 
 def core(**changes):

@@ -32,10 +32,15 @@ DECIMATIONS = range(1, 17)
 RELEASED = 10
 RELEASED_BITS = 100_000
 
-# The first CK_SLOW edge comes about 0.45 us after enable, so 1.1 us holds
-# five edges for periods up to about 150 ns.
-WHOLE_STOP_US = 1.1
-WHOLE_EDGES = range(2, 6)
+# The first CK_SLOW edge comes about 0.45 us after enable, so 0.9 us holds
+# four edges for periods up to about 125 ns.
+WHOLE_STOP_US = 0.9
+WHOLE_EDGES = range(2, 5)
+
+# The duty sweep takes 200 clock edges over the same 1.2 ring periods as the
+# duty bench's 290, so its phase step is 7 ps at tt and 10 ps at slow. That
+# saves a third of its time, the largest part of the bench's CPU time.
+SWEEP = {"ring_period/240": "ring_period/165", "290*period": "200*period"}
 
 KIT_FILE = re.compile(r"^\s*\.(?:include|lib)\s+['\"]?/", re.IGNORECASE)
 PROJECT_FILE = re.compile(r"^\s*\.include\s+['\"]?([^/'\"\s][^'\"\s]*)['\"]?\s*$", re.IGNORECASE)
@@ -109,8 +114,8 @@ def with_turning_points(text):
     The pump reverses 0.6 ns to 1.0 ns after the comparator's output switches
     (the direction buffer and the switches), so the period takes its loop
     delays from each crossing to the ramp's next turning point. With the
-    comparator's own delays the model ran 2.1 % (tt) and 3.0 % (slow) short
-    of the whole circuit.
+    comparator's own delays (loop_t_du_ns and loop_t_dl_ns) the model would
+    fall 2.5 % (tt) and 3.0 % (slow and fast) short of the whole circuit.
     """
     lines = text.splitlines()
     try:
@@ -118,6 +123,15 @@ def with_turning_points(text):
     except StopIteration:
         raise ValueError("the jitter deck's closed-loop run ends in no 'destroy all'") from None
     return "\n".join(lines[:anchor] + TURNING_POINTS + lines[anchor:]) + "\n"
+
+
+def shorter_sweep(text):
+    """The duty deck with the sweep of SWEEP."""
+    for old, new in SWEEP.items():
+        if text.count(old) != 1:
+            raise ValueError(f"the duty deck holds '{old}' {text.count(old)} times, not once")
+        text = text.replace(old, new)
+    return text
 
 
 def printed(text, *names):
@@ -273,7 +287,7 @@ class Bench:
 
     def duty(self):
         # sweep the sampler's phase across the ring
-        folder, _ = self.run("duty", self.deck(DUTY_DECK))
+        folder, _ = self.run("duty", shorter_sweep(self.deck(DUTY_DECK)))
 
         # read the captured duty and the ring period
         columns = duty.read_waves(folder / "duty.txt")

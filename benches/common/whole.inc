@@ -24,7 +24,7 @@ rtietrim0lo TRIM0 PIN_LO {trim0 > 0.5 ? 1e12 : 1}
 xctrlen EN_CTRL 0 0 VDIG VDIG EN_CORE sky130_fd_sc_hd__buf_2
 
 * analog top, enabled by the controller's EN_CORE
-xtop VDDA VDDR 0 EN_CORE IREF TRIM3 TRIM2 TRIM1 TRIM0 CK_SLOW RING_CTRL RAW trng_top
+xtop VDDA VDDR 0 EN EN_CORE IREF TRIM3 TRIM2 TRIM1 TRIM0 CK_SLOW RING_CTRL RAW trng_top
 
 * bit clock consumer at the pin's largest load
 cpin CK_SLOW 0 200f

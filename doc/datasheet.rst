@@ -1,0 +1,125 @@
+bulk-jitter-trng datasheet
+==========================
+
+bulk-jitter-trng is a true random bit source for SKY130. A triangular-wave
+jitter oscillator near 10 MHz clocks a kit flip-flop that samples a ring
+oscillator near 1 GHz. The oscillator's ramp is slow, so the white noise at
+its comparator input becomes a large timing jitter, and every slow period
+moves the sampled ring phase by several ring periods at random. A small
+controller holds the output for a warm-up count after enable, releases every
+D-th raw bit, and stops the output when a repetition-count test fails. You
+wake the IP for a few microseconds, take the bits you need, and drop EN.
+
+Block diagram
+-------------
+
+::
+
+   IREF ─►┌──────────┐ vbn vbp vbnc vbpc ┌──────────── trng_josc ────────────┐
+          │trng_bias │──────────────────►│ trng_pump   I_S1, I_S2 on C1      │
+          └──────────┘                   │ trng_thresh I_S3 into R1 + R2      │
+   TRIM[3:0] ───────────────────────────►│ trng_comp   ramp against vth       │
+                                         └──────────────────┬─────────────────┘
+                                                            │ CK_SAMPLE
+          trng_ring (NAND, 4 inverters, skew buffer) ─ RING ─► dfxtp_1 ─ RAW ─┐
+                         └─ RING_CTRL (tap on n3) ──────────────────┐        │
+   CK_SAMPLE ─► pin buffer ─► CK_SLOW (pin) ─► trng_ctrl clock      │        │
+   EN, RST_N, DEC[3:0] ──────────────────────► trng_ctrl ◄──────────┴────────┘
+                                               ├─► EN_CORE (bias, core, ring)
+                                               └─► BIT, VALID, ALARM
+
+Pins
+----
+
+=========  =========  ===========================================================
+Pin        Direction  Function
+=========  =========  ===========================================================
+VDDA       supply     Analog core and bit clock buffer, 1.62 V to 1.98 V
+VDDR       supply     Ring and sampler, same voltage as VDDA
+VSSA       ground
+IREF       in         Reference current, 1 uA sunk; cut off while the IP is disabled
+EN         in         Enable, read by the controller alone
+TRIM[3:0]  in         R2 trim code, set once at test
+RST_N      in         Power-on reset of the controller; a low pulse clears ALARM
+DEC[3:0]   in         Decimation D, taken while RST_N is low; 0 means 16
+CK_SLOW    out        Bit clock, at most 200 fF of load
+BIT        out        Released bit
+VALID      out        High for one CK_SLOW period with each released bit
+ALARM      out        Repetition-count alarm
+=========  =========  ===========================================================
+
+Operating conditions
+--------------------
+
+=====================  ====================================================
+Supply                 1.62 V to 1.98 V on VDDA and VDDR, equal
+Temperature            0 C to 70 C
+Reference              1 uA into IREF from a source of at least 10 MOhm
+Decoupling             10 pF on each of VDDA and VDDR, on chip
+Bit clock load         at most 200 fF on CK_SLOW
+=====================  ====================================================
+
+Timing
+------
+
+While EN is low the ramp is held at VSSA, I_S3 is off and the ring is stopped,
+so every wake starts from the same state. When EN rises, EN_CORE rises at
+once, the bias settles and the first CK_SLOW edge follows within 1 us. The
+controller releases its reset two CK_SLOW edges later, takes RAW on each
+falling edge of CK_SLOW, and releases its first bit at rising edge 18 (the
+warm-up count of 16 plus the two synchroniser edges). Later bits follow every
+D edges. BIT and VALID change just after a rising edge of CK_SLOW, so you take
+BIT on the falling edge of CK_SLOW while VALID is high. VALID and BIT clear at
+once when EN falls, so a bit is never delivered twice across a sleep.
+
+When EN falls, EN_CORE falls only while CK_SLOW is low after the edge that last
+updated the repetition count, so the count is never cut mid-update and
+CK_SLOW has no runt pulse. If CK_SLOW has stopped (no IREF, a dead
+oscillator), EN_CORE falls after at most 512 ring periods (under 1 us). Release
+RST_N only while CK_SLOW is stopped or just after its falling edge.
+
+The repetition-count test counts equal released bits in a row, across wakes.
+At a run of 24 (NIST SP 800-90B, Section 4.4.1, for H = 0.9 and a false-alarm
+probability of 2^-20) ALARM rises and no further bit is released. A run of 24
+starts at about 1.2e-7 of the released bits even from an ideal source, so
+about 1 % of patches that draw 86,000 bits will see one false alarm. After you
+have handled the alarm, a low pulse of RST_N clears ALARM and the count.
+
+Trim and decimation
+-------------------
+
+The period is T = (dV + s1 t_dU + s2 t_dL)(1/s1 + 1/s2) for the threshold
+swing dV = I_S3 R2, the ramp slopes s1 and s2 and the comparator delays, so
+IREF cancels from it. R2 is trimmed in 16 steps from 0.70 to 1.38 of its
+nominal value. At test, set TRIM to the code that gives a period nearest
+100 ns at 27 C and 1.8 V (code 7 at typical on the extracted core, 3 at slow
+and 12 at fast). At DEC = 10 the IP releases 1 Mb/s.
+
+Figures
+-------
+
+RESULTS
+
+Plots
+-----
+
+The plots are drawn by ``doc/plot_datasheet.py`` (``make plots``) from the run
+folders of ``make signoff``.
+
+.. image:: period_trim.png
+.. image:: hmin_decimation.png
+.. image:: noise_density.png
+.. image:: start_up.png
+.. image:: duty_sweep.png
+
+Layout
+------
+
+The oscillator core is drawn as three leaves, the pump with C1 (1742 um2),
+the thresholds (899 um2) and the comparator (1262 um2), each with DRC zero,
+an LVS match and extracted wiring capacitance. The bias cell, the ring, the
+sampler and the bit clock buffer are schematics with estimated wire loads, and
+the controller goes through the stock OpenROAD flow on sky130hd (135 cells on
+a 55.9 um square die).
+
+.. image:: trng_josc_layout.png
