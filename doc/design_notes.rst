@@ -635,3 +635,17 @@ from the buffered pin took its 5 fF off CK_SAMPLE, and also makes BIT and
 VALID change after the pin's rising edge: with the controller on CK_SAMPLE,
 VALID rose 0.5 ns before the pin's edge and the wakes bench counted 17 edges
 to the first bit after a 20 ns drop.
+
+Whole-circuit decks slowed by the ring tap
+------------------------------------------
+The first wiring of the controller's wait counter fed the ring tap to the
+controller at all times. Each of its edges, about two a nanosecond, is an
+event of the controller's co-simulation, and a CI run on a clean clone had not
+finished signoff/trng.toml after 24 minutes on 8 cores (the system deck at
+fast alone had used 11.5 minutes of CPU), where the run before took 915 s in
+all; it was stopped there. ``make run`` in a fresh clone took about twice its
+earlier 5 min 54 s. The tap is now a NOR of n3 and the EN pin, so it toggles
+only while EN is low and the ring still runs, which is the only time the
+counter counts. Its n3 input keeps the inverter's devices, and the duty bench
+at tt gave 49.96 % and T_r 1119.6 ps afterwards (49.82 % and 1127.8 ps with the
+ungated tap, whose switching also cost 16 uW).

@@ -44,20 +44,27 @@ MIM low).
 | enable to first released bit | at most 5 us | 2.17 us | 2.03 us (fourth comparator design) | slow |
 | disabled current, VDDA + VDDR + IREF | at most 200 nA | 50.0 nA | 45.5 nA (fourth comparator design) | fast |
 | enabled power | at most 600 uW | 522 uW | | tt only |
-| min-entropy at decimation 10 | at least 0.9 bit | not built yet | | model |
-| model period against the circuit | within 3 % | not built yet | | model |
-| controller bench, reset, flow | | not built yet | | |
+| min-entropy at decimation 10 | at least 0.9 bit | 0.973 bit (model on the extracted core's block runs) | | slow |
+| model period against the circuit | within 3 % | 1.47 % | | slow |
+| min-entropy at decimation 7 (stretch) | at least 0.9 bit | 0.995 bit (model) | | tt only |
+| controller bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | | no corner |
+| controller flow: violations, setup and hold slack | 0, at least 0 ns, at least 0 ns | 0, +0.273 ns, +0.182 ns | | slow (setup), fast (hold) |
 
-The whole-circuit benches run trim code 6, the code that the period search
-finds for the extracted core at typical; the schematic core would take code 9,
-which is why its rate differs.
+The rows of the model, the controller and the captured duty were added by the
+last changes and come from single-bench runs (`signoff sim signoff/trng.toml
+model --corner tt`, and slow and fast; `ctrl_tb`; `ctrl_flow`; `duty` at tt,
+slow and fast with 16 mismatch samples at tt), before the ring tap of the
+controller's wait counter was gated by EN (duty then 49.96 % at tt). The other
+rows are from the whole CI run on a clean clone before those changes. The
+model's period search now finds trim code 7 at typical, 3 at slow and 12 at
+fast; the whole-circuit benches still run code 6.
 
 The project's own rows, from the review of the plan:
 
 | Row | Limit | Extracted | Schematic | Worst at |
 |---|---|---|---|---|
-| captured duty d | 48 % to 52 % | 49.20 % to 50.42 % (ring and sampler only) | | slow |
-| captured duty, 16 mismatch samples | 48 % to 52 % | 48.70 % to 51.24 % (ring and sampler only) | | tt only |
+| captured duty d | 48 % to 52 % | 49.05 % to 50.75 % (ring and sampler only) | | slow |
+| captured duty, 16 mismatch samples | 48 % to 52 % | 48.26 % to 51.59 % (ring and sampler only) | | tt only |
 | vth settling time constant | at most 8 ns | 5.23 ns | 4.60 ns (fourth comparator design) | fast |
 | comparator delay, upper crossing | at most 2.5 ns | 2.29 ns | 1.52 ns (before the fourth tail unit) | slow |
 | comparator delay, lower crossing | at most 2.5 ns | 2.26 ns | 1.49 ns (before the fourth tail unit) | fast |
@@ -72,16 +79,22 @@ The drawn core's own configuration, `signoff/trng_josc.toml`, has zero DRC
 errors in both decks, an LVS match for each leaf, and its pump, threshold and
 comparator rows met at every corner (`SIGNOFF PASS`).
 
-The whole-circuit decks take a 0.1 ns step, at which the ring runs about 4 %
-slower than in the duty sweep (design notes, CI over its budget), so the ring
+The whole-circuit decks take a 0.1 ns step, at which the ring runs slower than
+in the duty sweep (at tt 1180.7 ps in `make run` against 1127.8 ps in the duty
+bench, +4.7 %; design notes, Ring in the whole-circuit decks), so the ring
 period and duty come from the duty bench. A transient is noiseless, so the
-count of RAW transitions follows the phase step eps = frac(T/T_r) of each
-corner, not the jitter. Two planted faults are patches on the
-layout script, and LVS catches both: the comparator's reference units drawn
-0.5 um wide instead of 2 um, and the pump's gate line stopping one mirror unit
-short. CI ends with `SIGNOFF OPEN`, because the rows that are not built yet or
-not met stand in `signoff/pending`. The runs at the crossings of the ranges
-that CI does not cover are in `doc/crossings.rst`.
+count of RAW transitions and eps follow the ring as those decks simulate it,
+not the jitter. Five faults are planted. Two are layout faults, patches on the
+layout script that LVS catches: the comparator's reference units drawn 0.5 um
+wide instead of 2 um, and the pump's gate line stopping one mirror unit short.
+Two are circuit faults that LVS cannot see: the bias cell's 4 uA PMOS leg
+built from three of its four reference units, caught by the row
+comp_delay_up, and the ring's output stage with its widths swapped, which
+moves the captured duty to 44.45 % and is caught by the model's hmin_d10. The
+logic fault raises ALARM at the 25th equal bit instead of the 24th and is
+caught by ctrl_bench. CI ends with `SIGNOFF OPEN` while items stand in
+`signoff/pending`. The runs at the crossings of the ranges that CI does not
+cover are in `doc/crossings.rst`, and the datasheet is `doc/datasheet.rst`.
 
 ![Ramp, threshold and CK_SLOW at typical](doc/core_waveforms.png)
 
