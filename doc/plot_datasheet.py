@@ -43,7 +43,7 @@ def period_against_code(root):
     figure, axes = plt.subplots(figsize=(5.2, 3.2))
     for corner in CORNERS:
         points = []
-        for log in sorted((root / "period" / corner).glob("code*.log")):
+        for log in sorted((root / "period" / corner).glob("code[0-9][0-9].log")):
             values = figures(log)
             edges = [values[f"stage0_edge{edge}_s"] for edge in (2, 3, 4)]
             points.append((int(log.stem[4:]), 1e9 * (edges[-1] - edges[0]) / 2))

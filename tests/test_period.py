@@ -3,7 +3,7 @@
 import pytest
 
 from trng.ngspice import SimulationError
-from trng.period import deck, mean_period
+from trng.period import deck, mean_period, same_sample
 
 
 def test_mean_period_of_even_edges():
@@ -38,3 +38,20 @@ def test_second_stage_temperature_survives_the_reset():
     reset = lines.index("reset")
     assert lines.index("option temp=70.0") > reset
     assert lines.index("alterparam vdd=1.98") < reset
+
+
+def test_a_short_stage_measures_up_to_its_own_edge():
+    text = deck("h.spice", "n.spice", 3, [(27.0, 1.8, 0.58, 2), (0.0, 1.62)])
+    assert "tran 0.2n 0.5800u" in text and "tran 0.2n 1.0500u" in text
+    assert "rise=2" in text and "edge0_3" not in text and "edge1_4" in text
+
+
+def test_the_repeat_must_land_on_the_same_edge():
+    same_sample(0.55e-6, 0.55e-6 + 0.05e-9)
+    same_sample(0.55e-6 + 0.05e-9, 0.55e-6)
+    with pytest.raises(SimulationError):
+        same_sample(0.55e-6, 0.55e-6 + 0.2e-9)
+    with pytest.raises(SimulationError):
+        same_sample(0.55e-6 + 0.2e-9, 0.55e-6)
+    with pytest.raises(SimulationError):
+        same_sample(0.55e-6, None)

@@ -439,7 +439,7 @@ def run_case(image, folder, name, stimulus):
     text = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(text)
     for line in text.splitlines():
-        if line.startswith(("ERROR", "case ", "CASE ")):
+        if line.startswith(("ERROR", "mismatch at ", "case ", "CASE ")):
             print("  " + line, flush=True)
     if result.returncode != 0:
         raise BenchError(f"case {name}: vvp exited with {result.returncode}")

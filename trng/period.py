@@ -12,11 +12,11 @@ from pathlib import Path
 from . import ngspice, trim
 
 TARGET_NS = 100.0
-# The search starts at the code that the process's nominal sample needs (tt 6,
-# ss 2, ff 11 with the extracted core) and jumps by the change per code near
-# 100 ns (3.1 ns to 3.6 ns at tt). The start sets only how many codes are
-# simulated, not the code found.
-TRIM_START = {"tt": 6, "ss": 2, "ff": 11}
+# The search starts near the code that the process's nominal sample needs (tt 7,
+# ss 3, ff 12 with the extracted core and the wire loads) and jumps by the
+# change per code near 100 ns (3.1 ns to 3.6 ns at tt). The start sets only how
+# many codes are simulated, not the code found.
+TRIM_START = {"tt": 6, "ss": 3, "ff": 11}
 TRIM_STEP_NS = 3.3
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
@@ -24,10 +24,20 @@ FIRST_EDGE, LAST_EDGE = 2, 4
 # The first edge comes about 0.45 us after the start, so 1.05 us holds four
 # edges for periods up to about 200 ns (ff at 1.62 V with passives high needs 160 ns).
 STOP_US = 1.05
+# The run at the corner repeats the trim point only up to its second edge, 30 ns
+# past the time that the search saw, and that edge must come within 0.1 ns of
+# it: a sample drawn again differs by nanoseconds there.
+REPEAT_MARGIN_NS = 30.0
+REPEAT_TOLERANCE_NS = 0.1
 
 
 def deck(header, netlist, code, stages):
-    """A deck that enables the core at the given TRIM code and measures the period once for each (temp, vdd) stage."""
+    """A deck that enables the core at the given TRIM code and measures CK_SLOW's rising edges once for each stage.
+
+    A stage is (temp, vdd) for edges FIRST_EDGE to LAST_EDGE up to STOP_US, or
+    (temp, vdd, stop_us, last_edge).
+    """
+    stages = [stage if len(stage) == 4 else (*stage, STOP_US, LAST_EDGE) for stage in stages]
     bits = " ".join(f"trim{bit}={(code >> bit) & 1}" for bit in range(4))
     lines = [
         "* period at one trim code",
@@ -42,25 +52,40 @@ def deck(header, netlist, code, stages):
         ".control",
         "save v(CK_SLOW)",
     ]
-    for index, (temp, vdd) in enumerate(stages):
+    for index, (temp, vdd, stop_us, last_edge) in enumerate(stages):
         if index:
             # reset reloads .temp, so the temperature is set after it
             lines += [f"alterparam vdd={vdd}", f"alterparam vddr={vdd}", "reset", f"option temp={temp}"]
         lines += [
-            f"tran 0.2n {STOP_US}u",
-            *(f"meas tran edge{index}_{edge} when v(CK_SLOW)={vdd / 2} rise={edge}" for edge in range(FIRST_EDGE, LAST_EDGE + 1)),
-            *(f'echo "stage{index}_edge{edge}_s = $&edge{index}_{edge}"' for edge in range(FIRST_EDGE, LAST_EDGE + 1)),
+            f"tran 0.2n {stop_us:.4f}u",
+            *(f"meas tran edge{index}_{edge} when v(CK_SLOW)={vdd / 2} rise={edge}" for edge in range(FIRST_EDGE, last_edge + 1)),
+            *(f'echo "stage{index}_edge{edge}_s = $&edge{index}_{edge}"' for edge in range(FIRST_EDGE, last_edge + 1)),
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def periods(root, header, netlist, folder, code, stages):
-    text = ngspice.run(deck(header, netlist, code, stages), folder, f"code{code:02d}", root)
+def edges(root, header, netlist, folder, code, stages, name=None):
+    """CK_SLOW's rising edge times in s, FIRST_EDGE onwards, for each stage."""
+    text = ngspice.run(deck(header, netlist, code, stages), folder, name or f"code{code:02d}", root)
     values = ngspice.measures(text)
-    return [mean_period([values.get(f"stage{index}_edge{edge}_s") for edge in range(FIRST_EDGE, LAST_EDGE + 1)])
+    last = [stage[3] if len(stage) == 4 else LAST_EDGE for stage in stages]
+    return [[values.get(f"stage{index}_edge{edge}_s") for edge in range(FIRST_EDGE, last[index] + 1)]
             for index in range(len(stages))]
+
+
+def periods(root, header, netlist, folder, code, stages):
+    return [mean_period(stage) for stage in edges(root, header, netlist, folder, code, stages)]
+
+
+def same_sample(first_edge, again):
+    """Refuse a repeat of the trim point whose edge FIRST_EDGE moved: another mismatch draw."""
+    if first_edge is None or again is None:
+        raise ngspice.SimulationError(f"CK_SLOW edge {FIRST_EDGE} is missing at the trim point: {first_edge}, {again}")
+    if abs(again - first_edge) > REPEAT_TOLERANCE_NS * 1e-9:
+        raise ngspice.SimulationError(f"CK_SLOW edge {FIRST_EDGE} came at {first_edge * 1e9:.3f} ns in the search "
+                                      f"and at {again * 1e9:.3f} ns again")
 
 
 def mean_period(edges):
@@ -84,8 +109,12 @@ def main():
     process = ngspice.environment("SIGNOFF_PROCESS")
     print(f"searching the trim code at {TRIM_TEMP:g} C, {TRIM_VDD:g} V on corner {os.environ.get('SIGNOFF_CORNER')}", flush=True)
 
+    first_edges = {}
+
     def measure(code):
-        period = periods(root, header, netlist, folder, code, [(TRIM_TEMP, TRIM_VDD)])[0]
+        (found,) = edges(root, header, netlist, folder, code, [(TRIM_TEMP, TRIM_VDD)])
+        period = mean_period(found)
+        first_edges[code] = found[0]
         print(f"code {code:2d}: {period:.3f} ns", flush=True)
         return period
 
@@ -95,10 +124,13 @@ def main():
     if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
         period = seen[code]
     else:
-        # Repeat the trim point in the same run, so the corner figure is proven to be the same sample
-        again, period = periods(root, header, netlist, folder, code, [(TRIM_TEMP, TRIM_VDD), (temp, vdd)])
-        if abs(again - seen[code]) > 1e-3 * seen[code]:
-            raise ngspice.SimulationError(f"code {code} gave {seen[code]:.3f} ns in the search and {again:.3f} ns again")
+        # Repeat the trim point up to its first measured edge in the same run, so the
+        # corner figure is proven to be the same sample
+        stop_us = (first_edges[code] * 1e9 + REPEAT_MARGIN_NS) * 1e-3
+        repeat, corner = edges(root, header, netlist, folder, code,
+                               [(TRIM_TEMP, TRIM_VDD, stop_us, FIRST_EDGE), (temp, vdd)], f"code{code:02d}_corner")
+        same_sample(first_edges[code], repeat[0])
+        period = mean_period(corner)
     print(f"trim_code = {code}")
     print(f"period_trim_ns = {seen[code]:.4f}")
     print(f"period_ns = {period:.4f}")

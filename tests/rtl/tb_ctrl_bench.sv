@@ -94,7 +94,7 @@ module tb_ctrl_bench;
     task automatic fail(input string what);
         failures++;
         if (messages < MESSAGE_LIMIT)
-            $display("ERROR %0t [%s] %s", $time, case_name, what);
+            $display("mismatch at %0t [%s] %s", $time, case_name, what);
         messages++;
     endtask
 
