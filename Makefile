@@ -42,10 +42,13 @@ clean:
 	rm -rf build
 
 # Redraw the plots of the README and the datasheet: the thresh bench at
-# typical, the drawn core, and the run folders of the last `make signoff`
+# typical, the drawn core, and the run folders of the last `make signoff`,
+# and write the datasheet's table of figures from the same run
+RUN ?= the last make signoff run
 plots: setup layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim $(CONFIG) thresh --corner tt
 	$(PYTHON) doc/plot_core.py
 	$(PYTHON_EXE) doc/plot_layout.py build/gds doc/trng_josc_layout.png
 	$(PYTHON) doc/plot_datasheet.py build/signoff/trng/spec
+	$(PYTHON) doc/datasheet_table.py "$(RUN)"

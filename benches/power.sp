@@ -1,6 +1,6 @@
 Enabled power of the analog blocks, ring and sampler
 
-.param trim3=0 trim2=1 trim1=1 trim0=0
+.include benches/common/trim.inc
 .param dec3=1 dec2=0 dec1=1 dec0=0
 .param t_en1=50n
 ven_n en_n 0 pwl(0 {vdd} {t_en1} {vdd} {t_en1+0.1n} 0)

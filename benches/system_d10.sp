@@ -1,7 +1,6 @@
 Whole circuit at the default settings
 
-* TRIM at the code of the 10 MHz setting at typical (6), decimation 10
-.param trim3=0 trim2=1 trim1=1 trim0=0
+.include benches/common/trim.inc
 .param dec3=1 dec2=0 dec1=1 dec0=0
 
 .param t_en1=50n

@@ -1,7 +1,6 @@
 Whole circuit across three wakes
 
-* TRIM at the code of the 10 MHz setting at typical (6, from the period search)
-.param trim3=0 trim2=1 trim1=1 trim0=0
+.include benches/common/trim.inc
 .param dec3=0 dec2=0 dec1=0 dec0=1
 
 * a wake from power-up to its first edge, a disable mid-ramp, a second wake to

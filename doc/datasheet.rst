@@ -98,7 +98,39 @@ and 12 at fast). At DEC = 10 the IP releases 1 Mb/s.
 Figures
 -------
 
-RESULTS
+The table below gives every row of the specification and of the project's own
+review, with its limit and the least, typical and greatest figure over the
+corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and MIM high) and
+fast (ff, 1.98 V, 70 C, resistors and MIM low), and over 16 mismatch samples
+where a row has them. Typ is the figure at tt, or the median of the tt samples
+for a row that has only samples. Each figure names the bench that made it and
+what that bench simulates:
+
+- *extracted core*: the pump, thresholds and comparator as drawn and extracted
+  by Magic (device junctions and wiring capacitance), with the bias cell, the
+  ring, the sampler, the bit clock buffer as schematics with estimated wire
+  loads and the controller as RTL in a co-simulation;
+- *extracted leaves*: one of the drawn leaves on its own bench;
+- *schematic ring and sampler*: the duty bench, which holds no drawn leaf;
+- *model*: ``trng/model.py`` on the block figures that the model bench
+  simulates at that corner, compared with a run of the whole circuit;
+- *RTL in Icarus* and *OpenROAD flow*: the controller's own benches, which have
+  no process corner (the flow times its own slow and fast corners with a 5 %
+  derate).
+
+The figures come from the run that the table's caption names. signoff labels
+each of these rows "met on the schematic", because the drawn leaves stand in
+its netlists as extracted subcircuits; the CI run checks that every run's
+netlist holds them.
+
+.. include:: datasheet_figures.rst
+
+The jitter row is sigma_P, the rms of one period, estimated from ``.noise`` at
+both trip points with a single-pole response at the comparator's delay; a
+seeded noisy transient of the extracted core came within -11 % to +17 % of
+that estimate (design notes, Jitter row printed the accumulated rate). The
+noiseless whole-circuit decks run the ring about 5 % slow at their 0.1 ns step,
+so their toggling count follows the simulated ring, not the circuit.
 
 Plots
 -----

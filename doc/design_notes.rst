@@ -649,3 +649,40 @@ only while EN is low and the ring still runs, which is the only time the
 counter counts. Its n3 input keeps the inverter's devices, and the duty bench
 at tt gave 49.96 % and T_r 1119.6 ps afterwards (49.82 % and 1127.8 ps with the
 ungated tap, whose switching also cost 16 uW).
+
+CI over its time and CPU budget
+-------------------------------
+The first whole CI run of the finished specification (``.ci/run`` on a clean
+clone) took 1494 s of wall time and 127.1 minutes of CPU, over both the
+20-minute and the 120-minute budget. signoff/trng.toml's rows took 941 s, its
+faults 314 s and signoff/trng_crossings.toml 211 s, one after the other. The
+ring fault reran the model bench at three corners on two jobs (147 s and 164 s
+in turn). Summed over their runs the costliest benches were system (1681 s),
+period (1458 s, 51 runs), duty (1361 s, 19 runs), wakes (563 s), model (448 s)
+and system_d10 (366 s).
+
+The same run missed the logic fault. The controller bench printed each
+mismatch as a line that began with ERROR, which signoff takes for a bench
+that could not run, so the faulted copy gave no value instead of a failing
+one. Mismatches now print as "mismatch at", and ERROR is kept for a bench that
+cannot read its inputs; the faulted copy prints failures = 176.
+
+Four changes followed:
+
+- The ring fault moved to the crossings configuration, where the model's
+  hmin_d10 row runs at one corner (ss, 0 C, 1.62 V with MIM low) instead of
+  three.
+- The period bench starts the search at code 3 on slow transistors, where the
+  nominal sample now needs code 3, and the run at the corner repeats the trim
+  point only up to its first measured edge, which must land within 0.1 ns of
+  the search's (it landed on the same picosecond at slow).
+- The trim search steps 0.5 ns instead of 0.2 ns. Against 0.2 ns this moved
+  the period at 27 C, 1.8 V by -0.55 % to +0.03 % over six codes at tt, slow
+  and fast, while 0.3 ns and 0.4 ns moved it by up to 0.34 %, and it halves
+  each search run. The corner's figure still takes 0.2 ns, because at 0 C,
+  1.62 V a 0.5 ns step moved it by 0.5 %.
+- CI runs the three configurations side by side. With signoff/trng.toml on
+  eight jobs and the others on two each (twelve runs on eight cores), the
+  second run took 1244 s and 139.4 minutes of CPU, and every run took about a
+  quarter longer than before (system 2114 s against 1681 s). signoff/trng.toml
+  now takes all cores but one and the other two configurations share the last.

@@ -210,14 +210,25 @@ def test_deck_refuses_a_trim_it_cannot_set():
 
 
 def test_project_decks_take_the_trim_code():
-    for deck in (model_bench.JITTER_DECK, model_bench.WHOLE_DECK):
-        text = model_bench.block_deck((ROOT / deck).read_text(), "h", "n", 9)
-        assert "trim3=1" in text and "trim2=0" in text and "trim1=0" in text and "trim0=1" in text
+    text = model_bench.block_deck((ROOT / model_bench.JITTER_DECK).read_text(), "h", "n", 9, root=ROOT)
+    assert "trim3=1" in text and "trim2=0" in text and "trim1=0" in text and "trim0=1" in text
+    text = model_bench.block_deck((ROOT / model_bench.WHOLE_DECK).read_text(), "h", "n", 9, root=ROOT)
+    assert ".param trim_code=9" in text.splitlines()
+    assert text.count("trim_code=") == 1
+
+
+def test_a_trim_code_parameter_is_set_once_or_refused():
+    lines = model_bench.set_trim(["* corner code", ".param trim_code={vdd < 1.7 ? 3 : 7}", ".param trim3={floor(trim_code/8)}"], 12)
+    assert lines[1] == ".param trim_code=12" and lines[2] == ".param trim3={floor(trim_code/8)}"
+    with pytest.raises(ValueError):
+        model_bench.set_trim([".param trim_code=3", ".param trim_code=4"], 5)
+    with pytest.raises(ValueError):
+        model_bench.set_trim([".param trim_code=3", ".param trim3=0 trim2=0 trim1=1 trim0=1"], 5)
 
 
 def test_whole_circuit_deck_replaces_its_control_section():
     text = model_bench.block_deck((ROOT / model_bench.WHOLE_DECK).read_text(), "h", "n", 7,
-                                  model_bench.whole_control(1.8))
+                                  model_bench.whole_control(1.8), root=ROOT)
     assert text.count(".control") == 1 and text.count(".endc") == 1
     assert "set xtrtol=7" in text and "rise=4" in text and "wrdata" not in text
     with pytest.raises(ValueError):

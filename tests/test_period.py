@@ -3,7 +3,7 @@
 import pytest
 
 from trng.ngspice import SimulationError
-from trng.period import deck, mean_period, same_sample
+from trng.period import SEARCH, Stage, deck, mean_period, same_sample
 
 
 def test_mean_period_of_even_edges():
@@ -55,3 +55,9 @@ def test_the_repeat_must_land_on_the_same_edge():
         same_sample(0.55e-6 + 0.2e-9, 0.55e-6)
     with pytest.raises(SimulationError):
         same_sample(0.55e-6, None)
+
+
+def test_the_search_steps_coarser_than_the_corner():
+    text = deck("h.spice", "n.spice", 7, [SEARCH, Stage(0.0, 1.62)])
+    assert "tran 0.5n 1.0500u" in text and "tran 0.2n 1.0500u" in text
+    assert text.index("tran 0.5n") < text.index("tran 0.2n")

@@ -46,6 +46,7 @@ KIT_FILE = re.compile(r"^\s*\.(?:include|lib)\s+['\"]?/", re.IGNORECASE)
 PROJECT_FILE = re.compile(r"^\s*\.include\s+['\"]?([^/'\"\s][^'\"\s]*)['\"]?\s*$", re.IGNORECASE)
 COSIM_DEAD = re.compile(r"mismatched XSPICE/co-simulator (?:input|output) counts: \d+/0\b")
 TRIM_PARAMETER = re.compile(r"\b(trim([0-3]))\s*=\s*[^\s{}]+", re.IGNORECASE)
+TRIM_CODE = re.compile(r"^(\s*\.param\s+trim_code\s*=\s*)\S.*$", re.IGNORECASE)
 CONTROL = re.compile(r"^\s*\.control\b.*?^\s*\.endc\b[^\n]*\n?", re.IGNORECASE | re.MULTILINE | re.DOTALL)
 
 
@@ -56,9 +57,10 @@ def trim_bits(code):
 
 
 def set_trim(lines, code):
-    """Set every TRIM bit on a deck's .param lines, each exactly once."""
+    """Set the deck's TRIM code: its trim_code parameter, or else every TRIM bit on its .param lines, each once."""
     bits = trim_bits(code)
     seen = []
+    codes = [index for index, line in enumerate(lines) if TRIM_CODE.match(line)]
 
     def replace(match):
         seen.append(int(match[2]))
@@ -67,8 +69,11 @@ def set_trim(lines, code):
     for index, line in enumerate(lines):
         if line.lstrip().lower().startswith(".param"):
             lines[index] = TRIM_PARAMETER.sub(replace, line)
-    if sorted(seen) != [0, 1, 2, 3]:
-        raise ValueError(f"the deck sets trim bits {sorted(seen)}, not each of 0 to 3 once")
+    if len(codes) == 1 and not seen:
+        lines[codes[0]] = TRIM_CODE.sub(lambda match: f"{match[1]}{code}", lines[codes[0]])
+    elif codes or sorted(seen) != [0, 1, 2, 3]:
+        raise ValueError(f"the deck sets trim_code {len(codes)} times and trim bits {sorted(seen)}, "
+                         "not trim_code once or each bit once")
     return lines
 
 
@@ -100,10 +105,10 @@ def block_deck(text, header, netlist, code=None, control=None, root=None):
     if not lines or lines[0].lstrip().startswith((".", "*")) or not lines[0].strip():
         raise ValueError("the deck does not begin with a title line")
     body = lines[1:]
-    if code is not None:
-        body = set_trim(body, code)
     if root is not None:
         body = inline("\n".join(body), root).splitlines()
+    if code is not None:
+        body = set_trim(body, code)
     body = [line for line in body if not KIT_FILE.match(line)]
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, ""])
 
@@ -254,14 +259,7 @@ class Bench:
         print(f"searching the trim code at {period.TRIM_TEMP:g} C, {period.TRIM_VDD:g} V on corner {self.corner}",
               flush=True)
 
-        def measure(code):
-            value = period.periods(self.root, self.header, self.netlist, self.folder, code,
-                                   [(period.TRIM_TEMP, period.TRIM_VDD)])[0]
-            print(f"code {code:2d}: {value:.3f} ns", flush=True)
-            return value
-
-        start = period.TRIM_START.get(self.process, period.TRIM_START["tt"])
-        code, _ = trim.nearest_code(measure, period.TARGET_NS, start, period.TRIM_STEP_NS)
+        code, _, _ = period.search(self.root, self.header, self.netlist, self.folder, self.process)
         return code
 
     def core(self, code):

@@ -8,6 +8,7 @@ temperature. Run through signoff as a command bench.
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 from . import ngspice, trim
 
@@ -24,6 +25,13 @@ FIRST_EDGE, LAST_EDGE = 2, 4
 # The first edge comes about 0.45 us after the start, so 1.05 us holds four
 # edges for periods up to about 200 ns (ff at 1.62 V with passives high needs 160 ns).
 STOP_US = 1.05
+# The search steps 0.5 ns in about half the time of 0.2 ns. At the trim point
+# that moved the period by -0.55 % to +0.03 % over six codes of tt, slow and
+# fast (0.3 ns and 0.4 ns moved it by up to 0.34 %), so the search can pick the
+# next code where two lie almost equally far from 100 ns. The corner's figure
+# takes 0.2 ns.
+SEARCH_STEP_NS = 0.5
+STEP_NS = 0.2
 # The run at the corner repeats the trim point only up to its second edge, 30 ns
 # past the time that the search saw, and that edge must come within 0.1 ns of
 # it: a sample drawn again differs by nanoseconds there.
@@ -31,13 +39,20 @@ REPEAT_MARGIN_NS = 30.0
 REPEAT_TOLERANCE_NS = 0.1
 
 
-def deck(header, netlist, code, stages):
-    """A deck that enables the core at the given TRIM code and measures CK_SLOW's rising edges once for each stage.
+class Stage(NamedTuple):
+    temp: float
+    vdd: float
+    stop_us: float = STOP_US
+    last_edge: int = LAST_EDGE
+    step_ns: float = STEP_NS
 
-    A stage is (temp, vdd) for edges FIRST_EDGE to LAST_EDGE up to STOP_US, or
-    (temp, vdd, stop_us, last_edge).
-    """
-    stages = [stage if len(stage) == 4 else (*stage, STOP_US, LAST_EDGE) for stage in stages]
+
+SEARCH = Stage(TRIM_TEMP, TRIM_VDD, step_ns=SEARCH_STEP_NS)
+
+
+def deck(header, netlist, code, stages):
+    """A deck that enables the core at the given TRIM code and measures CK_SLOW's rising edges once for each stage."""
+    stages = [Stage(*stage) for stage in stages]
     bits = " ".join(f"trim{bit}={(code >> bit) & 1}" for bit in range(4))
     lines = [
         "* period at one trim code",
@@ -47,19 +62,21 @@ def deck(header, netlist, code, stages):
         ".include benches/common/iref.inc",
         ".include benches/common/core.inc",
         f".param t_en=50n {bits}",
-        f".temp {stages[0][0]}",
-        f".param vdd={stages[0][1]} vddr={stages[0][1]}",
+        f".temp {stages[0].temp}",
+        f".param vdd={stages[0].vdd} vddr={stages[0].vdd}",
         ".control",
         "save v(CK_SLOW)",
     ]
-    for index, (temp, vdd, stop_us, last_edge) in enumerate(stages):
+    for index, stage in enumerate(stages):
         if index:
             # reset reloads .temp, so the temperature is set after it
-            lines += [f"alterparam vdd={vdd}", f"alterparam vddr={vdd}", "reset", f"option temp={temp}"]
+            lines += [f"alterparam vdd={stage.vdd}", f"alterparam vddr={stage.vdd}", "reset",
+                      f"option temp={stage.temp}"]
+        edges = range(FIRST_EDGE, stage.last_edge + 1)
         lines += [
-            f"tran 0.2n {stop_us:.4f}u",
-            *(f"meas tran edge{index}_{edge} when v(CK_SLOW)={vdd / 2} rise={edge}" for edge in range(FIRST_EDGE, last_edge + 1)),
-            *(f'echo "stage{index}_edge{edge}_s = $&edge{index}_{edge}"' for edge in range(FIRST_EDGE, last_edge + 1)),
+            f"tran {stage.step_ns:g}n {stage.stop_us:.4f}u",
+            *(f"meas tran edge{index}_{edge} when v(CK_SLOW)={stage.vdd / 2} rise={edge}" for edge in edges),
+            *(f'echo "stage{index}_edge{edge}_s = $&edge{index}_{edge}"' for edge in edges),
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
@@ -68,15 +85,11 @@ def deck(header, netlist, code, stages):
 
 def edges(root, header, netlist, folder, code, stages, name=None):
     """CK_SLOW's rising edge times in s, FIRST_EDGE onwards, for each stage."""
+    stages = [Stage(*stage) for stage in stages]
     text = ngspice.run(deck(header, netlist, code, stages), folder, name or f"code{code:02d}", root)
     values = ngspice.measures(text)
-    last = [stage[3] if len(stage) == 4 else LAST_EDGE for stage in stages]
-    return [[values.get(f"stage{index}_edge{edge}_s") for edge in range(FIRST_EDGE, last[index] + 1)]
-            for index in range(len(stages))]
-
-
-def periods(root, header, netlist, folder, code, stages):
-    return [mean_period(stage) for stage in edges(root, header, netlist, folder, code, stages)]
+    return [[values.get(f"stage{index}_edge{edge}_s") for edge in range(FIRST_EDGE, stage.last_edge + 1)]
+            for index, stage in enumerate(stages)]
 
 
 def same_sample(first_edge, again):
@@ -86,6 +99,31 @@ def same_sample(first_edge, again):
     if abs(again - first_edge) > REPEAT_TOLERANCE_NS * 1e-9:
         raise ngspice.SimulationError(f"CK_SLOW edge {FIRST_EDGE} came at {first_edge * 1e9:.3f} ns in the search "
                                       f"and at {again * 1e9:.3f} ns again")
+
+
+def search(root, header, netlist, folder, process):
+    """The code nearest TARGET_NS at the trim point, each code's period and its first measured edge."""
+    first_edges = {}
+
+    def measure(code):
+        (found,) = edges(root, header, netlist, folder, code, [SEARCH])
+        period = mean_period(found)
+        first_edges[code] = found[0]
+        print(f"code {code:2d}: {period:.3f} ns", flush=True)
+        return period
+
+    code, seen = trim.nearest_code(measure, TARGET_NS, TRIM_START.get(process, TRIM_START["tt"]), TRIM_STEP_NS)
+    return code, seen, first_edges
+
+
+def at_corner(root, header, netlist, folder, code, first_edge, temp, vdd):
+    """The period at the corner, in a run that first repeats the trim point up to its first measured edge."""
+    stop_us = (first_edge * 1e9 + REPEAT_MARGIN_NS) * 1e-3
+    repeat, corner = edges(root, header, netlist, folder, code,
+                           [SEARCH._replace(stop_us=stop_us, last_edge=FIRST_EDGE), Stage(temp, vdd)],
+                           f"code{code:02d}_corner")
+    same_sample(first_edge, repeat[0])
+    return mean_period(corner)
 
 
 def mean_period(edges):
@@ -108,29 +146,12 @@ def main():
     vdd = float(ngspice.environment("SIGNOFF_VDD"))
     process = ngspice.environment("SIGNOFF_PROCESS")
     print(f"searching the trim code at {TRIM_TEMP:g} C, {TRIM_VDD:g} V on corner {os.environ.get('SIGNOFF_CORNER')}", flush=True)
-
-    first_edges = {}
-
-    def measure(code):
-        (found,) = edges(root, header, netlist, folder, code, [(TRIM_TEMP, TRIM_VDD)])
-        period = mean_period(found)
-        first_edges[code] = found[0]
-        print(f"code {code:2d}: {period:.3f} ns", flush=True)
-        return period
-
-    code, seen = trim.nearest_code(measure, TARGET_NS, TRIM_START.get(process, TRIM_START["tt"]), TRIM_STEP_NS)
+    code, seen, first_edges = search(root, header, netlist, folder, process)
     print(f"code {code} is nearest {TARGET_NS:g} ns; measuring at {temp:g} C, {vdd:g} V", flush=True)
 
-    if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
-        period = seen[code]
-    else:
-        # Repeat the trim point up to its first measured edge in the same run, so the
-        # corner figure is proven to be the same sample
-        stop_us = (first_edges[code] * 1e9 + REPEAT_MARGIN_NS) * 1e-3
-        repeat, corner = edges(root, header, netlist, folder, code,
-                               [(TRIM_TEMP, TRIM_VDD, stop_us, FIRST_EDGE), (temp, vdd)], f"code{code:02d}_corner")
-        same_sample(first_edges[code], repeat[0])
-        period = mean_period(corner)
+    # Repeat the trim point up to its first measured edge in the corner's run, so
+    # the corner's figure is proven to be the same sample
+    period = at_corner(root, header, netlist, folder, code, first_edges[code], temp, vdd)
     print(f"trim_code = {code}")
     print(f"period_trim_ns = {seen[code]:.4f}")
     print(f"period_ns = {period:.4f}")

@@ -223,8 +223,9 @@ mirrors. R2 is trimmed in 16 steps from 0.70 to 1.38 of its nominal value.
 
 Every bench drives EN from a kit inverter, feeds the supplies through 10 Ohm
 with 10 pF of on-chip decoupling, takes IREF from a long-channel PMOS mirror, and
-loads each block with its next stage. The whole-circuit benches run the trim code
-that the period search finds at typical (6). A noiseless transient moves the
+loads each block with its next stage. The whole-circuit benches run each corner
+at the trim code that the period search finds on its transistors (3 at slow, 7
+at typical, 12 at fast), as a trimmed die would. A noiseless transient moves the
 sampled phase by a fixed step eps = |T/T_r - round(T/T_r)| each period, so the
 toggling and rate figures depend on eps, which both benches print.
 
