@@ -6,7 +6,7 @@ and the plan, and each finding was worked through with a concrete failing case.
 A second reading of the plan added cases C1 to C5, reviews of the first cut
 added cases F1 to F8, and D3 is the plan's row for the drawn core. A review
 of the drawn core added cases E1 to E8, and a reading of the plan against its
-budgets cases G1 to G5 (G3 comes with the bit clock). The table
+budgets cases G1 to G5 (G3 comes with the bit clock). The first whole CI run of the finished specification added H1 and H2. The table
 keeps each case, its severity, the fix and the test or run that covers it now. A row whose part
 is not built yet names the part and stands in ``signoff/pending``.
 
@@ -76,7 +76,8 @@ is not built yet names the part and stands in ``signoff/pending``.
        jitter leaves H_min(10) at 0.74 at the slow corner.
      - T_r budget 0.65 ns to 1.9 ns, a jitter target of 300 ps, and T_r taken
        per corner.
-     - ``duty`` bench (``tr_ps``). The model rows are not built yet.
+     - ``duty`` bench (``tr_ps``); rows ``hmin_d10`` at tt, slow and fast and
+       ``hmin_d10_slow_lowcap``, whose model takes T_r from its own sweep.
    * - R9
      - medium
      - A threshold node of 540 kOhm settles with tau near 13 ns, so the ramp
@@ -218,11 +219,16 @@ is not built yet names the part and stands in ``signoff/pending``.
        0.5 um wide, the pump's gate line one unit short), which test that
        LVS sees a drawn slip; one is a circuit fault in the bias cell, which
        stays a schematic, and tests that a transistor row sees a slip that
-       LVS cannot (E5). The circuit fault that moves the model and the logic
-       fault are not built yet.
+       LVS cannot (E5). The second circuit fault swaps the widths of the
+       ring's output stage, which LVS cannot see either, and moves the
+       captured duty and so the model's min-entropy. The logic fault raises
+       ALARM at the 25th equal bit instead of the 24th.
      - ``signoff/trng_josc.toml`` (DRC, LVS, a row on each leaf) and every
-       bench of ``signoff/trng.toml`` on the extracted leaves; the faults'
-       ``[[fault]]`` entries in both configurations.
+       bench of ``signoff/trng.toml`` on the extracted leaves. The faults'
+       ``[[fault]]`` entries: the layout faults in ``signoff/trng_josc.toml``,
+       the bias fault (row ``comp_delay_up``) and the logic fault (row
+       ``ctrl_bench``) in ``signoff/trng.toml``, and the ring fault (row
+       ``hmin_d10_slow_lowcap``) in ``signoff/trng_crossings.toml``.
    * - F7
      - medium
      - A slip in the layout script, such as a gate line that stops one
@@ -414,3 +420,21 @@ is not built yet names the part and stands in ``signoff/pending``.
      - ``duty`` bench with the buffer's first stage on its clock
        (``tests/test_duty.py`` checks it against trng_top); the whole-circuit
        benches with 200 fF on the pin.
+   * - H1
+     - medium
+     - The controller bench printed each mismatch on a line beginning with
+       ERROR, which signoff reads as a bench that could not run, so the logic
+       fault's copy gave no figure and the fault was not caught.
+     - Mismatches print as "mismatch at"; ERROR stays for a bench that cannot
+       read its inputs.
+     - Fault ``tests/faults/repetition_cutoff_late.patch`` in the faults check
+       of ``signoff/trng.toml``; ``tests/test_ctrl_tb.py``.
+   * - H2
+     - low
+     - After the wire loads the period search found code 7 at tt, while the
+       whole-circuit decks still ran code 6 at every corner, so rate_tt was
+       not at the default settings and slow and fast ran untrimmed dies.
+     - Each corner's whole-circuit decks run the code that the search finds
+       on its transistors (3 at slow, 7 at tt, 12 at fast).
+     - Rows ``rate_tt``, ``startup``, ``toggling``, ``enable_to_bit``,
+       ``idle_current``, ``power``, ``release_after_drop`` and ``wake_repeat``.
