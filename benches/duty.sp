@@ -72,17 +72,68 @@ let tlast = vecmax(cross * rises)
 let ring_period = (tlast - tfirst)/(count - 1)
 
 * sweep the clock phase across the ring period
-* CLK runs at two ring periods plus 1/240 of one, far faster than CK_SLOW, to
-* keep the transient short. The 290 edges span about 1.2 ring periods because
-* an error of 0.1 ps in the estimate moves the span by several percent. The
-* 5 ps step matches the 4 to 7 ps phase step.
-let period = 2*ring_period + ring_period/240
-let tstop = 20n + 290*period
+* CLK runs at two ring periods plus a phase step, far faster than CK_SLOW, to
+* keep the transients short. Each sample then follows one taken at almost the
+* same phase, so each edge of the captured window is found once after a 0
+* and once after a 1, their mean as under the random phase of CK_SLOW
+* (design notes, "Sampler memory"). A coarse pass of 72 edges 1/60 of a ring
+* period apart spans 1.2 periods and finds the two edges of the window; a
+* fine pass of 32 edges 1/480 apart (1.8 ps to 3.4 ps) then crosses each of
+* them from one coarse step before to three after. The clocked ring runs a
+* little fast against the estimate, so the coarse pass's phases drift ahead
+* by 0.5 to 1 coarse step over its 72 edges at tt, slow and fast: the window
+* holds twice that, and the post refuses an edge that it missed.
+set ring = "$&ring_period"
+let coarse = ring_period/60
+let period = 2*ring_period + coarse
+let tstop = 20n + 72.5*period
 alterparam tclk0=20n
 alterparam tclk=$&period
 reset
 tran 5p $&tstop
 wrdata duty.txt v(en) v(ring) v(clk) v(q) i(vring) v(vddr_ring)
+
+* read the captured bit late in each coarse clock period
+let coarse = $ring/60
+let period = 2*$ring + coarse
+let bit = vector(72)
+let j = 0
+while j < 72
+  let late = time lt (20n + (j + 0.9)*period)
+  let k = mean(late)*length(late) - 1
+  let bit[$&j] = v(q)[$&k] gt v(half)[$&k]
+  let j = j + 1
+end
+
+* the first two samples after which the captured bit changes
+let index = vector(71)
+let same = bit[1,71] eq bit[0,70]
+let first = vecmin(index + 1000*same)
+let second = vecmin(index + 1000*same + 1000*(index le first))
+set first = "$&first"
+set second = "$&second"
+echo "duty sweep: the coarse pass changes after samples $first and $second"
+
+* cross each edge of the window at the fine step
+let period = 2*$ring + $ring/480
+let start = 20n + ($first + 59)*$ring/60
+let tstop = start + 32.5*period
+set fineperiod = "$&period"
+set start1 = "$&start"
+set stop1 = "$&tstop"
+let start = 20n + ($second + 59)*$ring/60
+let tstop = start + 32.5*period
+set start2 = "$&start"
+set stop2 = "$&tstop"
+alterparam tclk=$fineperiod
+alterparam tclk0=$start1
+reset
+tran 5p $stop1
+wrdata duty_fine1.txt v(en) v(ring) v(clk) v(q) i(vring) v(vddr_ring)
+alterparam tclk0=$start2
+reset
+tran 5p $stop2
+wrdata duty_fine2.txt v(en) v(ring) v(clk) v(q) i(vring) v(vddr_ring)
 .endc
 
 .end

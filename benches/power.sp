@@ -13,7 +13,8 @@ vhalf half 0 {vdd/2}
 .control
 set num_threads=1
 save v(CK_SLOW) v(half) v(supa) v(supr) vsupa#branch vsupr#branch viref#branch
-tran 0.05n 1.6u
+* the ninth rising edge of CK_SLOW comes at about 1.24 us at tt, code 7
+tran 0.05n 1.35u
 meas tran tstart when v(CK_SLOW)=v(half) rise=3
 meas tran tstop when v(CK_SLOW)=v(half) rise=9
 meas tran ia avg vsupa#branch from=tstart to=tstop

@@ -132,6 +132,14 @@ that estimate (design notes, Jitter row printed the accumulated rate). The
 noiseless whole-circuit decks run the ring about 5 % slow at their 0.1 ns step,
 so their toggling count follows the simulated ring, not the circuit.
 
+Successive raw bits are not wholly independent: the sampler's decision leans
+toward its previous bit, each edge of the captured window moving by about
+15 ps (0.013 of a ring period) at tt. The captured duty in the table is the
+mean over both previous bits, as a random phase of CK_SLOW sees it, but the
+min-entropy rows take the raw bits as independent; from the shift at tt an
+attacker who knows the previous bit would bring H_min(10) to about 0.96 at tt
+and about 0.93 at slow (design notes, Sampler memory). This is open.
+
 Plots
 -----
 

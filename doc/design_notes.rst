@@ -686,3 +686,107 @@ Four changes followed:
   second run took 1244 s and 139.4 minutes of CPU, and every run took about a
   quarter longer than before (system 2114 s against 1681 s). signoff/trng.toml
   now takes all cores but one and the other two configurations share the last.
+
+The third run, on a clean clone after the whole-circuit decks moved to each
+corner's own trim code, passed every configuration in 1173 s of wall time and
+125.9 minutes of CPU: still over the 120-minute budget and within 27 s of the
+20-minute one. Summed over their runs the costliest benches were system
+(1992 s), duty (1617 s, 19 runs), period (1124 s, 51 runs), wakes (595 s),
+model (441 s) and system_d10 (441 s). The wakes bench, whose rows came last,
+started 876 s into the run and was the last to finish. Then:
+
+- The duty sweep runs in two passes (below, "Duty sweep in two passes"), 40 s
+  instead of 68 s a run at tt.
+- The wakes bench stops 0.3 us or more after the latest first bit of its third
+  wake at each corner's code (4.0 us, 4.1 us and 4.2 us at slow, tt and fast
+  instead of 4.6 us), the system bench about 0.2 us after its 129th falling
+  edge (13.45 us, 15.4 us and 16.35 us instead of 13.7 us, 15.6 us and
+  16.6 us), and the power bench about 0.1 us after the ninth CK_SLOW edge that it
+  measures to (1.35 us instead of 1.6 us; the edge came at 1.243 us, and the
+  figure stayed at 541.9 uW).
+- The rows of the wakes bench come first among the project's rows in
+  signoff/trng.toml, so that the bench starts with the others.
+
+The whole-circuit decks cannot take fewer steps: at their 0.1 ns maximum
+step a 2 us copy of the system deck at tt took 20066 accepted steps of 20139
+(the maximum step sets the count) and 6.5 Newton iterations a step, 0.54 ms
+an iteration, 73 % of it in loading the devices. Looser tolerances
+(abstol 1e-9 and vntol 1e-4, or reltol 3e-3) and itl4 = 4 left about 6
+iterations a step; without the co-simulation it took as many; the Gear
+method took twice the steps and twice the time. With the enable low the same
+deck takes 2.3 iterations a step, so it is the ring's swing of about 0.5 V in
+each 0.1 ns step that costs the iterations.
+
+Sampler memory
+--------------
+The duty bench clocks its sampler at two ring periods plus the phase step,
+so each sample follows one taken at almost the same phase. Clocking it at
+other multiples of the ring period (duty bench, schematic ring and sampler,
+``signoff sim`` one run each with the 290-edge sweep of the time; the figure
+at two periods and fast is from the third CI run) showed that this choice
+matters:
+
+==================================  ======  ======  ======  ======  ======  ======
+clock period in ring periods        1.5     2       2.5     3       8       2, CLK high 0.75 T_r
+==================================  ======  ======  ======  ======  ======  ======
+previous sample's phase offset      0.5     0       0.5     0       0       0
+captured duty at tt                 48.69   49.96   49.00   49.94   49.82   49.97
+captured duty at fast               51.28   51.03                   50.98
+==================================  ======  ======  ======  ======  ======  ======
+
+The position of CLK's falling edge does not matter (2 ring periods with CLK
+high for 0.75 T_r instead of T_r gave 49.97 %), and the phases of the ring
+taken from the edges before the sample alone, or from the mean period, gave
+the same duty to within 0.02 %, so the ring is not disturbed. What matters is
+the previous captured bit: with the previous sample half a period away, Q
+toggles on 97 % of the samples, and each edge of the captured window moves
+toward the previous bit. At tt the closing edge lay at phase 0.514 after a 0
+and at 0.527 after a 1, about 15 ps apart. The cause inside the flip-flop was
+not traced; charge from the slave latch onto the master node as the master
+closes would act this way. In the sweep at a whole number of periods each edge
+of the window is met once after a 0 (the opening edge) and once after a 1
+(the closing edge), so the captured duty is the mean over both previous bits,
+which is what a random CK_SLOW phase sees on average: the duty rows stand.
+
+The kick also makes a raw bit depend on the bit before it. At tt the
+window is about 48.9 % wide after a 0 and 51.5 % after a 1 (the opening edge
+after a 1 is taken to move as much as the closing edge does), so an attacker
+who knows the previous bit gains about 1.3 % on each guess, and H_min(10)
+at tt would fall from 0.997 to about 0.96. The model does not include the
+previous bit yet, and signoff/pending lists it; at slow, if the shift is as
+large, H_min(10) would be about 0.93, still above 0.9.
+
+Duty sweep in two passes
+------------------------
+The sweep of 290 clock edges, 1/240 of a ring period apart, spent most of its
+time far from the two edges of the captured window. It now runs a coarse
+pass of 72 edges 1/60 of a period apart, which finds the two samples after
+which the captured bit changes, and then two fine passes of 32 edges 1/480
+apart, from one coarse step before each change to three after. The fine
+passes start right after the ring's settling, so their phase follows from
+the estimated ring period alone; the coarse pass's phases drift ahead of the
+estimate by 0.54, 0.72 and 0.95 coarse steps over its 72 edges at fast, tt
+and slow (the clocked ring runs about 0.015 % fast), and the fine window
+allows twice that. The post measures every phase from the ring's own edges
+as before, and refuses a sweep in which the captured bit changes between
+samples more than 0.003 periods apart. Against the old sweep (duty bench,
+schematic, ``signoff sim`` one run each, except the old sweep's slow and fast
+figures, which are from the third CI run):
+
+===============  ============================  ==========================
+case             290 edges, 1/240 (old)        two passes, 1/480 (new)
+===============  ============================  ==========================
+tt               49.96 %                       50.22 %
+slow             48.90 %                       49.02 %
+fast             51.03 %                       50.86 %
+tt, sample 1     49.74 %                       49.42 %
+tt, sample 2     49.71 %                       49.78 %
+tt, sample 3     49.64 %                       49.64 %
+===============  ============================  ==========================
+
+Every edge that the new sweep found lies inside the old sweep's bracket of
+1/240 period (at tt the opening edge between 0.0237 and 0.0258 against 0.0251
+and 0.0275, the closing edge between 0.5260 and 0.5280 against 0.5238 and
+0.5282), so the differences are the old step's resolution of up to 0.4 %.
+A run takes 40 s instead of 68 s at tt, and the model bench runs the same
+deck instead of its own 200-edge sweep.

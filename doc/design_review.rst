@@ -6,7 +6,7 @@ and the plan, and each finding was worked through with a concrete failing case.
 A second reading of the plan added cases C1 to C5, reviews of the first cut
 added cases F1 to F8, and D3 is the plan's row for the drawn core. A review
 of the drawn core added cases E1 to E8, and a reading of the plan against its
-budgets cases G1 to G5 (G3 comes with the bit clock). The first whole CI run of the finished specification added H1 and H2. The table
+budgets cases G1 to G5 (G3 comes with the bit clock). The first whole CI runs of the finished specification added H1 to H3. The table
 keeps each case, its severity, the fix and the test or run that covers it now. A row whose part
 is not built yet names the part and stands in ``signoff/pending``.
 
@@ -438,3 +438,18 @@ is not built yet names the part and stands in ``signoff/pending``.
        on its transistors (3 at slow, 7 at tt, 12 at fast).
      - Rows ``rate_tt``, ``startup``, ``toggling``, ``enable_to_bit``,
        ``idle_current``, ``power``, ``release_after_drop`` and ``wake_repeat``.
+   * - H3
+     - medium
+     - The sampler's decision follows its previous bit: each edge of the
+       captured window moves toward the last captured value, about 15 ps at
+       tt. A duty sweep whose samples follow one at the opposite phase reads
+       48.69 % instead of 49.96 % at tt, and a raw bit depends on the one
+       before it.
+     - The duty sweep keeps each sample next to one at almost the same phase,
+       so it meets each edge of the window once after a 0 and once after a
+       1 and reads their mean, as a random CK_SLOW phase sees. The model does
+       not yet take the previous bit into account; signoff/pending lists it
+       with its estimated effect (H_min(10) about 0.96 at tt).
+     - ``duty`` bench and ``tests/test_duty.py``; the runs at 1.5, 2, 2.5, 3
+       and 8 ring periods in the design notes ("Sampler memory"). The model's
+       part is not built.

@@ -102,13 +102,10 @@ def start_up(root):
 def duty_sweep(root):
     figure, axes = plt.subplots(figsize=(5.2, 3.2))
     for offset, corner in enumerate(CORNERS):
-        columns = duty.read_waves(root / "duty" / corner / "duty.txt")
-        supply = np.mean(columns["v(vddr_ring)"])
-        phases, bits = duty.sample_phases(columns["time"], columns["v(ring)"], columns["v(clk)"],
-                                          columns["v(q)"], supply)
+        phases, bits, captured, _ = duty.sweep(root / "duty" / corner)
         order = np.argsort(phases)
         axes.step(phases[order], bits[order] + 1.5 * offset, where="post",
-                  label=f"{corner}, d = {100 * duty.captured_duty(phases, bits):.2f} %")
+                  label=f"{corner}, d = {100 * captured:.2f} %")
     axes.set_xlabel("CK_SAMPLE phase in the ring period")
     axes.set_ylabel("RAW (offset by corner)")
     axes.set_yticks([])

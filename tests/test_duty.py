@@ -22,11 +22,10 @@ def ramp(time, edges, rise, start_high=False):
 
 
 def make_waves(period=1e-9, high=0.45, setup_rise=45e-12, setup_fall=90e-12,
-               edges=249, current=60e-6, idle=20e-9):
+               edges=249, current=60e-6, idle=20e-9, divisions=240, clock_start=20e-9):
     """Ring, sweep clock and an ideal sampler with its own setup per D edge."""
     start = 6e-9
-    clock_period = 2 * period + period / 240
-    clock_start = 20e-9
+    clock_period = 2 * period + period / divisions
     stop = clock_start + (edges + 1) * clock_period
     time = np.arange(0.0, stop, STEP)
 
@@ -66,12 +65,35 @@ def make_waves(period=1e-9, high=0.45, setup_rise=45e-12, setup_fall=90e-12,
     }
 
 
-def write_waves(folder, waves, header=None):
-    path = folder / "duty.txt"
+def make_sweep(period=1e-9, high=0.45, setup_rise=45e-12, setup_fall=90e-12, miss=False):
+    """The bench's three passes: 72 coarse edges, then 32 fine edges across each edge of the window.
+
+    The window of this ideal sampler opens at phase (setup_rise - 15 ps)/period
+    and closes at high + (setup_fall - 15 ps)/period. With miss, the fine
+    passes cross phases a quarter period away instead.
+    """
+    opens = (setup_rise - 15e-12) / period
+    closes = high + (setup_fall - 15e-12) / period
+    passes = {"duty.txt": make_waves(period, high, setup_rise, setup_fall, edges=73, divisions=60)}
+    for name, edge in (("duty_fine1.txt", opens), ("duty_fine2.txt", closes)):
+        target = (edge + (0.25 if miss else 0.0) - 1.5 / 60) % 1.0
+        # the ring rises at 6 ns and every period after it
+        first = 6e-9 - 15e-12 + (target + 15) * period
+        passes[name] = make_waves(period, high, setup_rise, setup_fall, edges=33, divisions=480,
+                                  clock_start=first)
+    return passes
+
+
+def write_waves(folder, waves, header=None, name="duty.txt"):
+    path = folder / name
     names = header or " ".join(duty.COLUMNS)
     data = np.column_stack([waves[name] for name in duty.COLUMNS])
     np.savetxt(path, data, header=names, comments=" ", fmt="%.10e")
     return path
+
+
+def write_sweep(folder, passes):
+    return {name: write_waves(folder, waves, name=name) for name, waves in passes.items()}
 
 
 def figures(text):
@@ -95,8 +117,14 @@ def skewed_waves():
     return make_waves()
 
 
-def test_skewed_sampler_figures(tmp_path, monkeypatch, capsys, skewed_waves):
-    write_waves(tmp_path, skewed_waves)
+@pytest.fixture(scope="module")
+def skewed_sweep():
+    print("building the skewed sampler's three passes")
+    return make_sweep()
+
+
+def test_skewed_sampler_figures(tmp_path, monkeypatch, capsys, skewed_sweep):
+    write_sweep(tmp_path, skewed_sweep)
     code, output = run_main(tmp_path, monkeypatch, capsys)
     assert code == 0, output.err
     values = figures(output.out)
@@ -105,6 +133,53 @@ def test_skewed_sampler_figures(tmp_path, monkeypatch, capsys, skewed_waves):
     assert values["tr_ps"] == pytest.approx(1000.0, abs=0.5)
     assert values["p_ring_uw"] == pytest.approx(108.0, rel=0.01)
     assert values["idd_off_na"] == pytest.approx(20.0, rel=0.01)
+    assert "136 clock phases" in output.out
+
+
+def test_short_ring_sweep():
+    # a 30 % ring of 1.5 ns with equal setups: the window is 30 % wide
+    folder_passes = make_sweep(period=1.5e-9, high=0.3, setup_rise=60e-12, setup_fall=60e-12)
+    phases, bits = [], []
+    for waves in folder_passes.values():
+        found, captured = duty.sample_phases(waves["time"], waves["v(ring)"], waves["v(clk)"], waves["v(q)"], SUPPLY)
+        phases.append(found)
+        bits.append(captured)
+    phases, bits = np.concatenate(phases), np.concatenate(bits)
+    duty.resolved(phases, bits)
+    assert duty.captured_duty(phases, bits) == pytest.approx(0.30, abs=0.0045)
+
+
+def test_fine_passes_that_miss_the_window_edges(tmp_path, monkeypatch, capsys):
+    write_sweep(tmp_path, make_sweep(miss=True))
+    code, output = run_main(tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert "changes between phases" in output.err
+    assert "duty_pct" not in output.out
+
+
+def test_missing_fine_pass(tmp_path, monkeypatch, capsys, skewed_sweep):
+    paths = write_sweep(tmp_path, skewed_sweep)
+    paths["duty_fine2.txt"].unlink()
+    code, output = run_main(tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert "duty_fine2.txt" in output.err
+    assert "duty_pct" not in output.out
+
+
+def test_resolution_at_either_edge():
+    fine = np.arange(0.0, 1.0, 1 / 480)
+    bits = (fine >= 0.2) & (fine < 0.7)
+    duty.resolved(fine, bits)
+    # the old sweep's step of 1/240 resolves neither edge to the fine step
+    with pytest.raises(duty.DutyError, match="more than 0.003"):
+        duty.resolved(fine[::2], bits[::2])
+    # leave out the samples next to one edge of the window, then the other
+    for edge in (0.2, 0.7):
+        kept = np.abs(fine - edge) > 0.002
+        with pytest.raises(duty.DutyError, match=f"{edge - 1 / 480:.4f}"):
+            duty.resolved(fine[kept], bits[kept])
+    with pytest.raises(duty.DutyError, match="never changes"):
+        duty.resolved(fine, np.ones_like(bits))
 
 
 def test_short_duty_and_equal_setup():
@@ -158,8 +233,8 @@ def test_wrong_columns(tmp_path, skewed_waves):
         duty.read_waves(path)
 
 
-def test_garbled_number(tmp_path, monkeypatch, capsys, skewed_waves):
-    path = write_waves(tmp_path, skewed_waves)
+def test_garbled_number(tmp_path, monkeypatch, capsys, skewed_sweep):
+    path = write_sweep(tmp_path, skewed_sweep)["duty.txt"]
     lines = path.read_text().splitlines()
     lines[500] = lines[500].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
@@ -168,9 +243,10 @@ def test_garbled_number(tmp_path, monkeypatch, capsys, skewed_waves):
     assert "unreadable" in output.err
 
 
-def test_truncated_run(tmp_path, monkeypatch, capsys, skewed_waves):
-    short = {name: wave[: len(wave) // 3] for name, wave in skewed_waves.items()}
-    write_waves(tmp_path, short)
+def test_truncated_run(tmp_path, monkeypatch, capsys, skewed_sweep):
+    passes = dict(skewed_sweep)
+    passes["duty.txt"] = {name: wave[: len(wave) // 3] for name, wave in skewed_sweep["duty.txt"].items()}
+    write_sweep(tmp_path, passes)
     code, output = run_main(tmp_path, monkeypatch, capsys)
     assert code != 0
     assert "duty_pct" not in output.out

@@ -249,14 +249,6 @@ def test_deck_writes_out_the_project_includes_and_sets_root(tmp_path):
         model_bench.block_deck(deck.replace("outer.inc", "missing.inc"), "/h.spice", "/n.spice", 5, root=tmp_path)
 
 
-def test_duty_sweep_keeps_its_span_with_fewer_edges():
-    text = model_bench.shorter_sweep((ROOT / model_bench.DUTY_DECK).read_text())
-    assert "ring_period/165" in text and "200*period" in text and "tran 5p" in text
-    assert 200 / 165 == pytest.approx(290 / 240, rel=0.01)
-    with pytest.raises(ValueError):
-        model_bench.shorter_sweep("Title\nlet period = 2*ring_period\n.end\n")
-
-
 def test_turning_points_go_into_the_closed_loop_run():
     text = model_bench.with_turning_points((CASES / "trim_param.sp").read_text())
     lines = text.splitlines()

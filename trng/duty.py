@@ -8,8 +8,14 @@ import numpy as np
 from . import waves
 
 COLUMNS = ("time", "v(en)", "v(ring)", "v(clk)", "v(q)", "i(vring)", "v(vddr_ring)")
+# the coarse pass over the whole ring period, then a fine pass across each edge
+# of the captured window
+FILES = ("duty.txt", "duty_fine1.txt", "duty_fine2.txt")
 MIN_PHASES = 100
 MAX_GAP = 0.02
+# Each change of the captured bit must lie between samples at most this far
+# apart: the fine step is 1/480 of a ring period, the coarse step 1/60.
+RESOLUTION = 0.003
 LOGIC_LOW = 0.2
 LOGIC_HIGH = 0.8
 SETTLING_PERIODS = 4
@@ -92,6 +98,40 @@ def captured_duty(phases, bits):
     return float(np.sum(weights[bits[order]]))
 
 
+def resolved(phases, bits, limit=RESOLUTION):
+    """Refuse a sweep in which the captured bit changes between samples more than limit apart."""
+    phases = np.asarray(phases, dtype=float)
+    bits = np.asarray(bits, dtype=bool)
+    order = np.argsort(phases)
+    ordered, levels = phases[order], bits[order]
+    changes = np.nonzero(levels != np.roll(levels, -1))[0]
+    if len(changes) == 0:
+        raise DutyError("the captured bit never changes over the ring period")
+    for index in changes:
+        gap = (ordered[(index + 1) % len(ordered)] - ordered[index]) % 1.0
+        if gap > limit:
+            raise DutyError(f"the captured bit changes between phases {ordered[index]:.4f} and "
+                            f"{ordered[(index + 1) % len(ordered)]:.4f}, {gap:.4f} periods apart, "
+                            f"more than {limit}")
+
+
+def sweep(folder):
+    """Phases and bits of every pass, the captured duty, and the ring figures of the coarse pass."""
+    phases, bits = [], []
+    for name in FILES:
+        columns = read_waves(os.path.join(folder, name))
+        supply = np.mean(columns["v(vddr_ring)"])
+        found, captured = sample_phases(columns["time"], columns["v(ring)"], columns["v(clk)"],
+                                        columns["v(q)"], supply)
+        phases.append(found)
+        bits.append(captured)
+        if name == FILES[0]:
+            ring = ring_figures(columns)
+    phases, bits = np.concatenate(phases), np.concatenate(bits)
+    resolved(phases, bits)
+    return phases, bits, captured_duty(phases, bits), ring
+
+
 def ring_figures(columns):
     """Ring period, enabled power and disabled current."""
     time = columns["time"]
@@ -116,16 +156,10 @@ def main():
     if not folder:
         print("duty: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
-    path = os.path.join(folder, "duty.txt")
     try:
-        print(f"duty: reading {path}")
-        columns = read_waves(path)
-        supply = np.mean(columns["v(vddr_ring)"])
-        phases, bits = sample_phases(columns["time"], columns["v(ring)"], columns["v(clk)"],
-                                     columns["v(q)"], supply)
+        print(f"duty: reading {', '.join(FILES)} in {folder}")
+        phases, bits, duty, (period, power, idle) = sweep(folder)
         print(f"duty: {len(phases)} clock phases, {np.count_nonzero(bits)} captured ones")
-        duty = captured_duty(phases, bits)
-        period, power, idle = ring_figures(columns)
     except (OSError, DutyError) as error:
         print(f"duty: {error}", file=sys.stderr)
         return 1

@@ -37,11 +37,6 @@ RELEASED_BITS = 100_000
 WHOLE_STOP_US = 0.9
 WHOLE_EDGES = range(2, 5)
 
-# The duty sweep takes 200 clock edges over the same 1.2 ring periods as the
-# duty bench's 290, so its phase step is 7 ps at tt and 10 ps at slow. That
-# saves a third of its time, the largest part of the bench's CPU time.
-SWEEP = {"ring_period/240": "ring_period/165", "290*period": "200*period"}
-
 KIT_FILE = re.compile(r"^\s*\.(?:include|lib)\s+['\"]?/", re.IGNORECASE)
 PROJECT_FILE = re.compile(r"^\s*\.include\s+['\"]?([^/'\"\s][^'\"\s]*)['\"]?\s*$", re.IGNORECASE)
 COSIM_DEAD = re.compile(r"mismatched XSPICE/co-simulator (?:input|output) counts: \d+/0\b")
@@ -128,15 +123,6 @@ def with_turning_points(text):
     except StopIteration:
         raise ValueError("the jitter deck's closed-loop run ends in no 'destroy all'") from None
     return "\n".join(lines[:anchor] + TURNING_POINTS + lines[anchor:]) + "\n"
-
-
-def shorter_sweep(text):
-    """The duty deck with the sweep of SWEEP."""
-    for old, new in SWEEP.items():
-        if text.count(old) != 1:
-            raise ValueError(f"the duty deck holds '{old}' {text.count(old)} times, not once")
-        text = text.replace(old, new)
-    return text
 
 
 def printed(text, *names):
@@ -284,16 +270,9 @@ class Bench:
         return figures
 
     def duty(self):
-        # sweep the sampler's phase across the ring
-        folder, _ = self.run("duty", shorter_sweep(self.deck(DUTY_DECK)))
-
-        # read the captured duty and the ring period
-        columns = duty.read_waves(folder / "duty.txt")
-        supply = np.mean(columns["v(vddr_ring)"])
-        phases, bits = duty.sample_phases(columns["time"], columns["v(ring)"], columns["v(clk)"],
-                                          columns["v(q)"], supply)
-        captured = duty.captured_duty(phases, bits)
-        ring_period, _, _ = duty.ring_figures(columns)
+        # sweep the sampler's phase across the ring, as the duty bench does
+        folder, _ = self.run("duty", self.deck(DUTY_DECK))
+        phases, _, captured, (ring_period, _, _) = duty.sweep(folder)
         print(f"duty sweep: {len(phases)} phases, d = {100 * captured:.2f} %, T_r = {ring_period * 1e12:.1f} ps",
               flush=True)
         return ring_period, captured
