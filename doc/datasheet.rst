@@ -129,8 +129,9 @@ The jitter row is sigma_P, the rms of one period, estimated from ``.noise`` at
 both trip points with a single-pole response at the comparator's delay; a
 seeded noisy transient of the extracted core came within -11 % to +17 % of
 that estimate (design notes, Jitter row printed the accumulated rate). The
-noiseless whole-circuit decks run the ring about 5 % slow at their 0.1 ns step,
-so their toggling count follows the simulated ring, not the circuit.
+noiseless whole-circuit decks run the ring slow at their 0.1 ns step (1172.0
+against the duty bench's 1119.7 ps at tt, +4.7 %; +1.7 % at slow and +8.2 % at
+fast), so their toggling count follows the simulated ring, not the circuit.
 
 Successive raw bits are not wholly independent: the sampler's decision leans
 toward its previous bit, each edge of the captured window moving by about

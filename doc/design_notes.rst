@@ -474,6 +474,19 @@ None holds the ring within 1 % for 10 % more CPU, so the decks keep the
 trapezoidal rule at xtrtol 7 and 0.1 ns, and the ring period and the captured
 duty come from the duty bench alone.
 
+In the CI run on a clean clone of commit d05ae61, with the wire loads and each
+corner's own trim code, the system bench's ring against the duty bench's was:
+
+======  ==================  ================  ========  ======
+corner  system bench        duty bench        error     eps
+======  ==================  ================  ========  ======
+tt      1172.0 ps (code 7)  1119.7 ps         +4.7 %    0.345
+slow    1633.0 ps (code 3)  1606.1 ps         +1.7 %    0.064
+fast    946.0 ps (code 12)  874.0 ps          +8.2 %    0.064
+======  ==================  ================  ========  ======
+
+The system_d10 bench at tt gave 1172.1 ps and eps 0.340.
+
 Jitter row printed the accumulated rate
 ---------------------------------------
 The jitter bench printed (1/s1 + 1/s2) sigma_d, the rate at which timing error
@@ -790,3 +803,15 @@ and 0.0275, the closing edge between 0.5260 and 0.5280 against 0.5238 and
 0.5282), so the differences are the old step's resolution of up to 0.4 %.
 A run takes 40 s instead of 68 s at tt, and the model bench runs the same
 deck instead of its own 200-edge sweep.
+
+CI within its wall-time budget
+------------------------------
+The fourth run, on a clean clone of commit d05ae61 with the changes above,
+passed every configuration in 915 s of wall time and 106.6 minutes of CPU:
+within the 20-minute and 120-minute budgets, and still over the 90-minute one,
+so signoff/pending keeps it. Summed over their runs the costliest benches were
+system (1782 s over 3 runs), period (1179 s over 51), duty (797 s over 19),
+wakes (479 s), system_d10 (427 s) and model (421 s). signoff/trng.toml's rows
+took 855 s; the system bench's three runs started only after the 51 runs of
+the period rows, at 171 s, and ended at 853 s, so they set the wall time.
+

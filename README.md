@@ -24,77 +24,80 @@ enough jitter has built up since enable and then releases every D-th sample.
 
 The oscillator core is simulated as drawn and extracted (three leaves with
 their wiring capacitance, see Layout); the bias cell, the ring, the sampler and
-the controller are schematics. The extracted figures come from one `signoff
-run` of `signoff/trng.toml` in `.ci/run` on a clean clone (signoff 1.6c,
-829 s of wall time on 8 cores and 95.6 minutes of CPU in all; a second run after a change that left every GDS the same took 792 s and 90.6 minutes). The schematic
-figures beside them, given where the two differ by more than 1 %, come from
-`signoff sim signoff/trng.toml ... --schematic --samples 0`. The worst corner is
-given where a row runs at several; the corners are tt (1.8 V, 27 C), slow (ss,
-1.62 V, 0 C, resistors and MIM high) and fast (ff, 1.98 V, 70 C, resistors and
-MIM low).
+the bit clock buffer are schematics and the controller is RTL in a
+co-simulation. Every figure below comes from the CI run on a clean clone of
+commit d05ae61 (`.ci/run`, signoff 1.6c, 2026-12-25): `SIGNOFF PASS` for
+`signoff/trng.toml`, `signoff/trng_crossings.toml` and `signoff/trng_josc.toml`,
+915 s of wall time on 8 cores and 106.6 minutes of CPU in all. The worst corner
+is given where a row runs at several; the corners are tt (1.8 V, 27 C), slow
+(ss, 1.62 V, 0 C, resistors and MIM high) and fast (ff, 1.98 V, 70 C, resistors
+and MIM low). The whole-circuit benches run each corner at the trim code that
+the period search finds there (7 at tt, 3 at slow, 12 at fast). The datasheet
+(`doc/datasheet.rst`) gives the least, typical and greatest figure of every row.
 
-| Row | Limit | Extracted | Schematic | Worst at |
+| Row | Limit | Figure | Simulated | Worst at |
 |---|---|---|---|---|
-| period (10 MHz setting) | 75 to 125 ns | 87.3 to 107.9 ns (codes 6, 3, 12) | 90.6 to 103.7 ns (codes 9, 5, 15) | slow |
-| period with mismatch, 16 samples | 75 to 125 ns | 86.0 to 108.8 ns | not run | slow |
-| jitter, white, rms of one period | at least 150 ps | 552.8 ps (an estimate from .noise, code 6; 657.0 ps accumulated) | not run since the single-pole estimate | fast |
-| startup, enable to first CK_SLOW edge | at most 1000 ns | 434 ns | 410 ns (fourth comparator design) | slow |
-| toggling, RAW over 128 periods | at least 2 | 16 transitions | 42 (fourth comparator design) | tt |
-| rate at default settings | 0.9 to 1.1 Mb/s | 1.015 Mb/s | 1.121 Mb/s at the same code 6 | tt only |
-| enable to first released bit | at most 5 us | 2.17 us | 2.03 us (fourth comparator design) | slow |
-| disabled current, VDDA + VDDR + IREF | at most 200 nA | 50.0 nA | 45.5 nA (fourth comparator design) | fast |
-| enabled power | at most 600 uW | 522 uW | | tt only |
-| min-entropy at decimation 10 | at least 0.9 bit | 0.973 bit (model on the extracted core's block runs) | | slow |
-| model period against the circuit | within 3 % | 1.47 % | | slow |
-| min-entropy at decimation 7 (stretch) | at least 0.9 bit | 0.995 bit (model) | | tt only |
-| controller bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | | no corner |
-| controller flow: violations, setup and hold slack | 0, at least 0 ns, at least 0 ns | 0, +0.273 ns, +0.182 ns | | slow (setup), fast (hold) |
-
-The rows of the model, the controller and the captured duty were added by the
-last changes and come from single-bench runs (`signoff sim signoff/trng.toml
-model --corner tt`, and slow and fast; `ctrl_tb`; `ctrl_flow`; `duty` at tt,
-slow and fast with 16 mismatch samples at tt), before the ring tap of the
-controller's wait counter was gated by EN (duty then 49.96 % at tt). The other
-rows are from the whole CI run on a clean clone before those changes. The
-model's period search now finds trim code 7 at typical, 3 at slow and 12 at
-fast; the whole-circuit benches still run code 6.
+| period (10 MHz setting) | 75 to 125 ns | 86.74 to 107.69 ns (codes 3, 7, 12) | extracted core | slow |
+| period with mismatch, 16 samples a corner | 75 to 125 ns | 85.12 to 109.48 ns | extracted core | slow |
+| jitter, white, rms of one period | at least 150 ps | 552.6 to 645.1 ps (an estimate from .noise at code 6) | extracted core | fast |
+| startup, enable to first CK_SLOW edge | at most 1000 ns | 335.5 to 439.5 ns | extracted core | slow |
+| toggling, RAW over 128 periods | at least 2 | 17 to 88 transitions | extracted core | slow |
+| rate at default settings | 0.9 to 1.1 Mb/s | 0.988 Mb/s | extracted core | tt only |
+| enable to first released bit | at most 5 us | 1.91 to 2.16 us | extracted core | fast |
+| disabled current, VDDA + VDDR + IREF | at most 200 nA | 5.1 to 45.5 nA | extracted core | fast |
+| enabled power | at most 600 uW | 541.9 uW | extracted core | tt only |
+| min-entropy at decimation 10 | at least 0.9 bit | 0.972 to 0.994 bit | model on block runs | slow |
+| min-entropy at decimation 10, slow with MIM low | at least 0.9 bit | 0.972 bit | model on block runs | ss, 0 C, 1.62 V, passives low |
+| model period against the circuit | within 3 % | 0.57 % to 1.46 % | model against the whole circuit | slow |
+| min-entropy at decimation 7 (stretch) | at least 0.9 bit | 0.994 bit | model on block runs | tt only |
+| controller bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | RTL in Icarus | no corner |
+| controller flow: violations, setup and hold slack | 0, at least 0 ns, at least 0 ns | 0, +0.273 ns, +0.182 ns | OpenROAD, sky130hd | slow (setup), fast (hold) |
 
 The project's own rows, from the review of the plan:
 
-| Row | Limit | Extracted | Schematic | Worst at |
+| Row | Limit | Figure | Simulated | Worst at |
 |---|---|---|---|---|
-| captured duty d | 48 % to 52 % | 49.05 % to 50.75 % (ring and sampler only) | | slow |
-| captured duty, 16 mismatch samples | 48 % to 52 % | 48.26 % to 51.59 % (ring and sampler only) | | tt only |
-| vth settling time constant | at most 8 ns | 5.23 ns | 4.60 ns (fourth comparator design) | fast |
-| comparator delay, upper crossing | at most 2.5 ns | 2.29 ns | 1.52 ns (before the fourth tail unit) | slow |
-| comparator delay, lower crossing | at most 2.5 ns | 2.26 ns | 1.49 ns (before the fourth tail unit) | fast |
-| comparator tail headroom | at least 250 mV | 452 mV | | slow |
-| first edge after a disable mid-ramp, against the first wake | at most 20 ns | 11.8 ns | 8.8 ns (fourth comparator design) | fast |
-| edges to the first bit after a 20 ns drop of EN | exactly 18 | 18 | 18 | all |
+| captured duty d | 48 % to 52 % | 49.02 % to 50.86 % | schematic ring and sampler | slow |
+| captured duty, 16 mismatch samples | 48 % to 52 % | 48.97 % to 51.65 % | schematic ring and sampler | tt only |
+| vth settling time constant | at most 8 ns | 4.48 to 5.64 ns | extracted leaves | fast |
+| comparator delay, upper crossing | at most 2.5 ns | 2.10 to 2.29 ns | extracted leaves | slow |
+| comparator delay, lower crossing | at most 2.5 ns | 1.92 to 2.26 ns | extracted leaves | fast |
+| comparator tail headroom | at least 250 mV | 452 to 1080 mV | extracted leaves | slow |
+| first edge after a disable mid-ramp, against the first wake | at most 20 ns | 9.07 to 9.70 ns | extracted core | tt |
+| edges to the first bit after a 20 ns drop of EN | exactly 18 | 18 | extracted core | all |
 
-The comparator's wiring added about 1.1 ns to its delays after extraction; its
-fifth design, whose output stage drives the direction buffer directly, meets
-both rows at every corner (design notes, Comparator delay after extraction).
-The drawn core's own configuration, `signoff/trng_josc.toml`, has zero DRC
-errors in both decks, an LVS match for each leaf, and its pump, threshold and
-comparator rows met at every corner (`SIGNOFF PASS`).
+At the crossings that `signoff/trng_crossings.toml` keeps, the period is 93.0
+and 108.61 ns (ff, 70 C, passives high, 1.62 V and 1.98 V), the jitter 555.1 ps
+(ff, 70 C, 1.62 V, passives low) and the comparator's lower delay 2.487 ns (fs,
+70 C, 1.98 V). signoff labels each row "met on the schematic"; `python3 -m
+trng.extracted`, run by CI, read the 95 runs' netlists and found the three
+drawn leaves extracted in every one. The drawn core's own configuration,
+`signoff/trng_josc.toml`, has zero DRC errors in both decks, an LVS match for
+each leaf, and its pump, threshold and comparator rows met at every corner.
+The model's figures come from the model bench, which simulates the blocks at
+each corner and runs the model of `trng/model.py` on them; the sampler's
+memory of its previous bit is not in the model yet (design notes, Sampler
+memory, and `signoff/pending`).
 
-The whole-circuit decks take a 0.1 ns step, at which the ring runs slower than
-in the duty sweep (at tt 1180.7 ps in `make run` against 1127.8 ps in the duty
-bench, +4.7 %; design notes, Ring in the whole-circuit decks), so the ring
-period and duty come from the duty bench. A transient is noiseless, so the
-count of RAW transitions and eps follow the ring as those decks simulate it,
-not the jitter. Five faults are planted. Two are layout faults, patches on the
-layout script that LVS catches: the comparator's reference units drawn 0.5 um
-wide instead of 2 um, and the pump's gate line stopping one mirror unit short.
-Two are circuit faults that LVS cannot see: the bias cell's 4 uA PMOS leg
-built from three of its four reference units, caught by the row
-comp_delay_up, and the ring's output stage with its widths swapped, which
-moves the captured duty to 44.45 % and is caught by the model's hmin_d10. The
-logic fault raises ALARM at the 25th equal bit instead of the 24th and is
-caught by ctrl_bench. CI ends with `SIGNOFF OPEN` while items stand in
-`signoff/pending`. The runs at the crossings of the ranges that CI does not
-cover are in `doc/crossings.rst`, and the datasheet is `doc/datasheet.rst`.
+The whole-circuit decks take a 0.1 ns step, at which their ring runs slower
+than in the duty sweep: 1172.0 against 1119.7 ps at tt (+4.7 %), 1633.0 against
+1606.1 ps at slow (+1.7 %) and 946.0 against 874.0 ps at fast (+8.2 %) in the
+same CI run (design notes, Ring in the whole-circuit decks), so the ring period
+and duty come from the duty bench. A transient is noiseless, so the count of
+RAW transitions and eps (0.345 at tt, 0.064 at slow and fast) follow the ring
+as those decks simulate it, not the jitter. Five faults are planted, and CI
+caught each. Two are layout faults, patches on the layout script that LVS
+catches: the comparator's reference units drawn 0.5 um wide instead of 2 um,
+and the pump's gate line stopping one mirror unit short. Two are circuit faults
+that LVS cannot see: the bias cell's 4 uA PMOS leg built from three of its four
+reference units, caught by the row comp_delay_up (2.64 ns at slow), and the
+ring's output stage with its widths swapped, which moves the captured duty to
+41.69 % at ss, 0 C, 1.62 V with passives low and is caught by the model's
+hmin_d10 there (0.778 bit). The logic fault raises ALARM at the 25th equal bit
+instead of the 24th and is caught by ctrl_bench (176 failures). CI ends with
+`SIGNOFF PASS` for each configuration and prints `signoff/pending`, which
+lists what is still open. The runs at the crossings of the ranges that CI does
+not cover are in `doc/crossings.rst`.
 
 ![Ramp, threshold and CK_SLOW at typical](doc/core_waveforms.png)
 
@@ -216,7 +219,7 @@ mirrors. R2 is trimmed in 16 steps from 0.70 to 1.38 of its nominal value.
 | system_d10 | whole circuit at the default settings, first 8 releases | `rate_mbps`, `eps` |
 | idle | a real wake, a disable, then the supply currents | `idd_na` |
 | power | whole circuit enabled | `p_uw` |
-| duty | phase sweep of ring and sampler over one ring period | `duty_pct`, `tr_ps` |
+| duty | ring and sampler: a coarse sweep of the clock's phase over 1.2 ring periods, then a fine sweep across each edge of the captured window | `duty_pct`, `tr_ps` |
 | thresh | threshold settling and the swing at the crossing instants | `tau_ns`, `swing_cross_mv` |
 | comp | comparator delays at the real ramp slope, the tail's headroom, the swing at the crossings, the ramp slopes before them and a replica's offset at each trip point | `t_du_ns`, `t_dl_ns`, `vsd_tail_mv`, `swing_mv`, `slope_up_v_per_us`, `slope_down_v_per_us`, `offset_upper_mv`, `offset_lower_mv` |
 | blocks/pump, blocks/thresh, blocks/comp | each leaf alone with the bias cell, in `signoff/trng_josc.toml`: ramp slopes on C1, vth settling, comparator delays against an ideal 2 mV/ns ramp | `slope_up_v_per_us`, `slope_down_v_per_us`, `tau_ns`, `t_du_ns`, `t_dl_ns` |
