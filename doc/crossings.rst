@@ -13,8 +13,9 @@ at each of them with
 
 which runs ``signoff sim benches/crossings.toml comp thresh duty jitter period
 --corner ... --samples 0`` on the extracted leaves of the core and writes the
-table below from the run's ``values.csv``. Its last run took 4 min 50 s on
-8 cores (35 minutes of CPU) and it is not part of CI.
+table below from the run's ``values.csv``. Its last run, with the duty bench's
+sweep in two passes, took 3 min 48 s on 8 cores (27 minutes of CPU, with the
+layout drawn first) and it is not part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -77,14 +78,18 @@ Every block works at every crossing, and every row holds. With its fourth
 design the comparator missed its 2.5 ns rows at eight of the ten crossings
 (worst 3.08 ns at the upper crossing at fs, 70 C, 1.98 V); the fifth design
 gives at most 2.39 ns at the upper crossing (ff, 70 C, 1.62 V, passives high)
-and 2.48 ns at the lower one (fs, 70 C, 1.98 V). Its first drawing gave
-2.53 ns there, and a fourth tail unit in the input stage took it to 2.48 ns;
+and 2.49 ns at the lower one (fs, 70 C, 1.98 V) in the last run. Its first
+drawing gave 2.53 ns there, and a fourth tail unit in the input stage took it
+to 2.48 ns;
 that crossing is kept as a row of ``signoff/trng_crossings.toml``. The trim
-brings the period within 89.95 ns to 108.50 ns, and the jitter estimate
+brings the period within 89.99 ns to 108.61 ns, and the jitter estimate
 (sigma_P, the rms of one period, at trim code 6) is at least 464 ps, at ss,
 0 C, 1.62 V with the passives low. With the ring's wire loads, the real
-CK_SLOW driver and the skew buffer centred again, the captured duty spans
-48.28 % (ss, 0 C, 1.62 V, passives low) to 51.59 % (sf, 0 C, 1.62 V).
+CK_SLOW driver, the skew buffer centred again and the sweep in two passes,
+the captured duty spans 49.02 % (ss, 0 C, 1.62 V, passives low) to 51.76 %
+(sf, 0 C, 1.62 V); the sweep of 290 edges 1/240 of a ring period apart gave
+48.28 % to 51.59 % at the same two points (design notes, Duty sweep in two
+passes).
 
 Failures met on the way
 -----------------------

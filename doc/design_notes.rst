@@ -804,6 +804,15 @@ and 0.0275, the closing edge between 0.5260 and 0.5280 against 0.5238 and
 A run takes 40 s instead of 68 s at tt, and the model bench runs the same
 deck instead of its own 200-edge sweep.
 
+At the ten crossings (``make crossings``, extracted leaves with the duty
+bench's ring and sampler as schematics) the new sweep gives 49.02 % to
+51.76 %, lowest at ss, 0 C, 1.62 V with the passives low and highest at sf,
+0 C, 1.62 V, where the old sweep gave 48.28 % and 51.59 %. The move at ss,
+0 C, 1.62 V (0.74 %) is larger than the old step's resolution of 0.4 %; its
+cause was not looked into, and the old run's edge brackets were not kept. The
+sf figure, 0.24 % from the 52 % limit, is the duty's smallest margin over the
+crossings.
+
 CI within its wall-time budget
 ------------------------------
 The fourth run, on a clean clone of commit d05ae61 with the changes above,
