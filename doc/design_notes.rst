@@ -824,3 +824,13 @@ wakes (479 s), system_d10 (427 s) and model (421 s). signoff/trng.toml's rows
 took 855 s; the system bench's three runs started only after the 51 runs of
 the period rows, at 171 s, and ended at 853 s, so they set the wall time.
 
+The fifth run, on a clean clone of commit 1219906 (documents only changed
+since the fourth), passed every configuration in 935 s of wall time and
+105.0 minutes of CPU, with the same figures to the last printed digit
+(``doc/datasheet_table.py`` wrote the same table from its values). Summed
+over each run's decks, from the time a deck was written to the time its log
+was last written, the costliest benches were system (1787 s over 3 runs),
+period (1232 s over 53 runs, those of the crossings configuration included),
+duty (792 s over 19), model (561 s over 4), wakes (484 s over 3) and
+system_d10 (414 s).
+
