@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import duty, jitter, model, ngspice, period, trim
+from . import duty, jitter, model, ngspice, period
 
 JITTER_DECK = Path("benches/jitter.sp")
 DUTY_DECK = Path("benches/duty.sp")
