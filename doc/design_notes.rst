@@ -834,3 +834,14 @@ period (1232 s over 53 runs, those of the crossings configuration included),
 duty (792 s over 19), model (561 s over 4), wakes (484 s over 3) and
 system_d10 (414 s).
 
+The sixth run, on a clean clone of commit f8e58ed (an unused import dropped
+from trng/model_bench.py), passed every configuration with the same figures in
+1051 s of wall time and 119.3 minutes of CPU, 0.7 minutes inside 120. Every
+bench took longer by about the same share (system 2063 s, period 1260 s, duty
+1059 s, model 607 s, wakes 534 s, system_d10 461 s), so the 14 % between the
+fifth and sixth runs is the machine's, not the benches'. The rows that cost
+most (toggling over 128 slow periods at every corner, 16 mismatch samples of
+the period at three corners and of the duty at tt) are the specification's;
+with this spread a run can pass 120 minutes of CPU, and signoff/pending keeps
+the row.
+

@@ -30,7 +30,8 @@ commit d05ae61 (`.ci/run`, signoff 1.6c, 2026-12-25): `SIGNOFF PASS` for
 `signoff/trng.toml`, `signoff/trng_crossings.toml` and `signoff/trng_josc.toml`,
 915 s of wall time on 8 cores and 106.6 minutes of CPU in all. A later CI run
 on a clean clone of commit 1219906, which changed documents only, gave the
-same figures in 935 s and 105.0 minutes of CPU. The worst corner
+same figures in 935 s and 105.0 minutes of CPU, and one on commit f8e58ed,
+which only drops an unused import, gave them in 1051 s and 119.3 minutes. The worst corner
 is given where a row runs at several; the corners are tt (1.8 V, 27 C), slow
 (ss, 1.62 V, 0 C, resistors and MIM high) and fast (ff, 1.98 V, 70 C, resistors
 and MIM low). The whole-circuit benches run each corner at the trim code that
