@@ -41,7 +41,9 @@ IREF       in         Reference current, 1 uA sunk; cut off while the IP is disa
 EN         in         Enable, read by the controller alone
 TRIM[3:0]  in         R2 trim code, set once at test
 RST_N      in         Power-on reset of the controller; a low pulse clears ALARM
-DEC[3:0]   in         Decimation D, taken while RST_N is low; 0 means 16
+DEC[3:0]   in         Decimation D, taken at the second CK_SLOW edge of each wake
+                      and held for the wake, so change it only while EN is low;
+                      0 means 16
 CK_SLOW    out        Bit clock, at most 200 fF of load
 BIT        out        Released bit
 VALID      out        High for one CK_SLOW period with each released bit
@@ -74,7 +76,11 @@ once when EN falls, so a bit is never delivered twice across a sleep.
 
 When EN falls, EN_CORE falls only while CK_SLOW is low after the edge that last
 updated the repetition count, so the count is never cut mid-update and
-CK_SLOW has no runt pulse. If CK_SLOW has stopped (no IREF, a dead
+CK_SLOW has no runt pulse. This holds from the second wake after RST_N on. At
+the first fall of EN after RST_N (power-on included) the hold is not yet
+armed: EN_CORE falls at once with EN and can rise once more, so a fall of EN
+just before a rising CK_SLOW edge can cut the repetition count's update, and
+CK_SLOW can end in a short pulse. If CK_SLOW has stopped (no IREF, a dead
 oscillator), EN_CORE falls after at most 512 ring periods (under 1 us). Release
 RST_N only while CK_SLOW is stopped or just after its falling edge.
 
@@ -83,17 +89,26 @@ At a run of 24 (NIST SP 800-90B, Section 4.4.1, for H = 0.9 and a false-alarm
 probability of 2^-20) ALARM rises and no further bit is released. A run of 24
 starts at about 1.2e-7 of the released bits even from an ideal source, so
 about 1 % of patches that draw 86,000 bits will see one false alarm. After you
-have handled the alarm, a low pulse of RST_N clears ALARM and the count.
+have handled the alarm, a low pulse of RST_N clears ALARM and the count. The
+IP has no adaptive proportion test (NIST SP 800-90B, Section 4.4.2) yet, so
+ALARM reports the repetition-count test alone.
 
 Trim and decimation
 -------------------
 
 The period is T = (dV + s1 t_dU + s2 t_dL)(1/s1 + 1/s2) for the threshold
-swing dV = I_S3 R2, the ramp slopes s1 and s2 and the comparator delays, so
-IREF cancels from it. R2 is trimmed in 16 steps from 0.70 to 1.38 of its
+swing dV at the crossing instants, the ramp slopes s1 and s2 and the delays
+t_dU and t_dL from each crossing to the ramp's next turning point. dV exceeds
+the DC swing I_S3 R2 (81.7 against 69.6 mV at tt, thresh and jitter benches on
+the extracted leaves), because the pump's steering moves the shared bias lines
+each half period, so the period also moves with the supply. I_S3 and the pump
+currents come from the same mirrors, so IREF cancels from the period. R2 is
+trimmed in 16 steps from 0.70 to 1.38 of its
 nominal value. At test, set TRIM to the code that gives a period nearest
 100 ns at 27 C and 1.8 V (code 7 at typical on the extracted core, 3 at slow
-and 12 at fast). At DEC = 10 the IP releases 1 Mb/s.
+and 12 at fast). At DEC = 10 the IP releases 1 Mb/s. The 20 MHz setting
+(10 Mb/s at D = 2) is not built yet, so the 10 MHz setting is the only rate
+range.
 
 Figures
 -------
@@ -124,6 +139,9 @@ its netlists as extracted subcircuits; the CI run checks that every run's
 netlist holds them.
 
 .. include:: datasheet_figures.rst
+
+The four rows of the 20 MHz setting stand as not measured, because that
+setting is not built yet (``signoff/pending``).
 
 The jitter row is sigma_P, the rms of one period, estimated from ``.noise`` at
 both trip points with a single-pole response at the comparator's delay; a

@@ -11,6 +11,7 @@ RUN_NAME names the run in the table's caption (default "the last signoff run").
 """
 
 import csv
+import fnmatch
 import statistics
 import sys
 import tomllib
@@ -18,6 +19,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 TARGET = ROOT / "doc" / "datasheet_figures.rst"
+PENDING = ROOT / "signoff" / "pending"
 CONFIGS = (("signoff/trng.toml", "build/signoff/trng/spec/values.csv"),
            ("signoff/trng_crossings.toml", "build/signoff/trng_crossings/spec/values.csv"))
 
@@ -54,6 +56,19 @@ def rows_of(config):
     for include in [includes] if isinstance(includes, str) else includes:
         rows += rows_of(include)
     return rows + data.get("spec", [])
+
+
+def pending_keys(path):
+    """The key of every row of a pending list; no file lists nothing."""
+    if not path.is_file():
+        return []
+    return [line.split()[0] for line in path.read_text().splitlines() if line.strip()]
+
+
+def is_pending(config, row, keys):
+    """Whether a key NAME:spec:ROW, with * allowed, lists a row of a configuration."""
+    name = tomllib.loads((ROOT / config).read_text()).get("name", Path(config).stem)
+    return any(fnmatch.fnmatchcase(f"{name}:spec:{row}", key) for key in keys)
 
 
 def read_values(path):
@@ -113,20 +128,25 @@ def typical(entries):
     return statistics.median(samples) if samples else None
 
 
-def table(config, values_path, caption):
+def table(config, values_path, caption, pending=PENDING):
     values = read_values(values_path)
+    keys = pending_keys(pending)
     lines = [caption, "", ".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Limit", "     - Min", "     - Typ", "     - Max", "     - Unit",
              "     - Worst at", "     - Bench", "     - Source"]
     seen = set()
     for row in rows_of(config):
         name = row["name"]
+        bench = row["figure"].split(".")[0]
         if name not in values:
-            raise TableError(f"{values_path} has no value for row {name}")
+            if not is_pending(config, name, keys):
+                raise TableError(f"{values_path} has no value for row {name}")
+            lines += [f"   * - {name}", f"     - {limit(row)}", "     - not measured", "     - -", "     - -",
+                      f"     - {row.get('unit', '')}", "     - -", f"     - {bench}", "     - listed in signoff/pending"]
+            continue
         seen.add(name)
         entries = values[name]
         numbers = [value for _, value in entries]
-        bench = row["figure"].split(".")[0]
         if bench not in SOURCE:
             raise TableError(f"bench {bench} of row {name} has no source")
         typ = typical(entries)

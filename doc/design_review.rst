@@ -101,8 +101,10 @@ is not built yet names the part and stands in ``signoff/pending``.
      - low
      - DEC changing on a release edge can load a decimation of 1 for one
        sample.
-     - DEC is taken while the controller is held in reset.
-     - ``tests/test_ctrl.py`` (DEC changed during a wake).
+     - DEC is loaded only while the synchronised enable is low, the last
+       time at edge 2 of each wake, and held for the wake.
+     - ``tests/test_ctrl_tb.py`` (DEC changed around edge 2 and during a
+       wake).
    * - R13
      - low
      - Long whole-circuit transients, or a deck that forces a 1 ps step, take
@@ -453,3 +455,10 @@ is not built yet names the part and stands in ``signoff/pending``.
      - ``duty`` bench and ``tests/test_duty.py``; the runs at 1.5, 2, 2.5, 3
        and 8 ring periods in the design notes ("Sampler memory"). The model's
        part is not built.
+   * - H4
+     - low
+     - The datasheet claimed the EN hold at the first wake after RST_N, DEC
+       taken in reset and dV = I_S3 R2. Pending omitted the second range and
+       APT.
+     - Documents corrected, pending rows added.
+     - RTL in Icarus, thresh bench.

@@ -140,10 +140,11 @@ module trng_ctrl #(
         else    keep <= keep & run;
     end
 
-    // Arm keep once ring has run
-    // keep has no reset, so RST_N disarms it until the first ring edge.
-    // ring runs only while en_core is high and starts within a nanosecond of
-    // it, long before clk can.
+    // Arm keep at the first ring edge
+    // keep has no reset, so RST_N disarms it until the first rising ring edge.
+    // The top drives ring from RING_CTRL, which is low while en is high and
+    // first rises after en falls. The first fall of en after RST_N therefore
+    // meets armed low, and en_core falls at once with en.
     always_ff @(posedge ring or negedge rst_n) begin
         if (!rst_n) armed <= 1'b0;
         else        armed <= 1'b1;

@@ -179,7 +179,7 @@ def test_reset_pulse_clears_alarm_and_count():
     assert any(time > rise(110) for time, _ in response.releases)
 
 
-def test_decimation_is_taken_in_reset():
+def test_decimation_is_taken_at_edge_two():
     dec = [(0, 3), (rise(2) - 1, 5), (rise(2) + 1, 9), (rise(18) - 1, 2)]
     response = simulate(stimulus([(0, 0)] + wake(1, 40), rise(45), dec=dec))
     times = [time for time, _ in response.releases]

@@ -59,3 +59,28 @@ def test_a_row_without_a_value_fails(tmp_path):
     path.write_text("row,where,value,unit,netlist\nperiod,tt,101.2,ns,schematic\n")
     with pytest.raises(table.TableError):
         table.table("signoff/trng.toml", path, "caption")
+
+
+def two_rows(tmp_path, key):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nperiod,tt,101.2,ns,schematic\nperiod,slow,86.7,ns,schematic\n")
+    pending = tmp_path / "pending"
+    pending.write_text(f"sampler-memory  not built: another item\n\n{key}  not built: no bench yet\n")
+    return table.table("tests/cases/datasheet/two_rows.toml", values, "caption", pending)
+
+
+def test_a_pending_row_without_a_value_is_marked_not_measured(tmp_path):
+    for key in ("two_rows:spec:rate_fast", "two_*:spec:rate_*"):
+        text = "\n".join(two_rows(tmp_path, key))
+        print(text)
+        assert text.count("not measured") == 1
+        assert "   * - rate_fast\n     - 9 to 11\n     - not measured" in text
+        assert "   * - period\n     - 75 to 125\n     - 86.7\n     - 101.2\n     - 101.2" in text
+
+
+def test_a_row_without_a_value_fails_unless_its_own_key_is_pending(tmp_path):
+    for key in ("two_rows:spec:period", "trng:spec:rate_fast", "two_rows:goals:rate_fast"):
+        with pytest.raises(table.TableError, match="rate_fast"):
+            two_rows(tmp_path, key)
+    with pytest.raises(table.TableError, match="rate_fast"):
+        table.table("tests/cases/datasheet/two_rows.toml", tmp_path / "values.csv", "caption", tmp_path / "none")

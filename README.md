@@ -186,10 +186,10 @@ the ranges that CI does not cover (see `doc/crossings.rst`).
 | VDDR | supply | Ring and sampler, same voltage as VDDA |
 | VSSA | ground | |
 | IREF | in | Reference current, 1 uA sunk; disconnected while the IP is disabled |
-| EN | in | Enable, to the controller alone. The controller's enable raises the bias, the core and the ring at once with EN, and drops them only while the slow clock is low after its last update (or after at most 512 ring periods if the slow clock has stopped). |
+| EN | in | Enable, to the controller alone. The controller's enable raises the bias, the core and the ring at once with EN, and, from the second wake after RST_N on, drops them only while the slow clock is low after its last update (or after at most 512 ring periods if the slow clock has stopped). |
 | TRIM[3:0] | in | R2 trim, set once at test to the code nearest 100 ns at 27 C and 1.8 V |
 | RST_N | in | Power-on reset of the controller; a low pulse also clears ALARM and the repetition count |
-| DEC[3:0] | in | Decimation D, taken while the controller is held in reset; 0 means 16 |
+| DEC[3:0] | in | Decimation D, taken at the second CK_SLOW edge of each wake and held for the wake, so change it only while EN is low; 0 means 16 |
 | CK_SLOW | out | Bit clock, the slow clock through a buffer of its own; at most 200 fF of load |
 | BIT | out | Released bit, changing just after a rising edge of CK_SLOW and held until the next release; take it on the falling edge of CK_SLOW while VALID is high |
 | VALID | out | High for one CK_SLOW period with each released bit; low while EN is low |
@@ -207,8 +207,12 @@ Later bits follow every D edges. VALID and BIT clear at once when EN falls, so a
 bit is never delivered twice across a sleep.
 
 The period is T = (dV + s1 t_dU + s2 t_dL)(1/s1 + 1/s2) for the threshold swing
-dV = I_S3 R2, the ramp slopes s1 and s2 and the comparator delays. The reference
-current cancels from it because I_S3 and the pump currents come from the same
+dV at the crossing instants, the ramp slopes s1 and s2 and the delays t_dU and
+t_dL from each crossing to the ramp's next turning point. dV exceeds the DC
+swing I_S3 R2 (81.7 against 69.6 mV at tt, thresh and jitter benches on the
+extracted leaves), because the pump's steering moves the shared bias lines each
+half period, so the period also moves with the supply. The reference current
+cancels from the period because I_S3 and the pump currents come from the same
 mirrors. R2 is trimmed in 16 steps from 0.70 to 1.38 of its nominal value.
 
 ## Benches
