@@ -99,8 +99,9 @@ Trim and decimation
 The period is T = (dV + s1 t_dU + s2 t_dL)(1/s1 + 1/s2) for the threshold
 swing dV at the crossing instants, the ramp slopes s1 and s2 and the delays
 t_dU and t_dL from each crossing to the ramp's next turning point. dV exceeds
-the DC swing I_S3 R2 (81.7 against 69.6 mV at tt, thresh and jitter benches on
-the extracted leaves), because the pump's steering moves the shared bias lines
+the DC swing I_S3 R2 (81.7 against 69.6 mV at tt in the thresh and jitter
+benches of the run that the Figures table names, drawn leaves as extracted),
+because the pump's steering moves the shared bias lines
 each half period, so the period also moves with the supply. I_S3 and the pump
 currents come from the same mirrors, so IREF cancels from the period. R2 is
 trimmed in 16 steps from 0.70 to 1.38 of its

@@ -569,7 +569,7 @@ benches/crossings.toml duty --corner sf_0c_1v62,fs_70c_1v98``), all with
 steps of about 0.4 %.
 
 ==================================================  =====  =====  =====  =====  =====
-skew buffer, against F4's (four input units of          tt   slow   fast     sf     fs
+skew buffer, against F4's (four input units of      tt     slow   fast   sf     fs
 hvt 0.42 / nfet 0.48, latch PMOS 0.75, output
 0.84 / 0.42)
 ==================================================  =====  =====  =====  =====  =====
@@ -845,3 +845,17 @@ the period at three corners and of the duty at tt) are the specification's;
 with this spread a run can pass 120 minutes of CPU, and signoff/pending keeps
 the row.
 
+
+The seventh run, on a clean clone of commit afeb8ac (documents, the pending
+list and the locked limits' four rows of the 20 MHz setting), gave the same
+figures in 1243 s of wall time and 144.6 minutes of CPU, over both the
+20-minute and the 120-minute budgets. The four new rows add no run: the two
+period rows and hmin_20mhz_d2 read the period and model benches' existing runs
+(51 and 3 in signoff/trng.toml, as before), which print no such figure yet,
+and rate_20mhz_tt has no bench. Every bench but duty took longer than in the
+sixth run (system 2504 s over 3 runs, period 1752 s over 53, model 876 s over
+4, wakes 632 s, system_d10 606 s, duty 990 s over 19). The system_d10 deck at
+tt alone, run by `make run` in a fresh clone just after, took 6 min 36 s of
+wall time against 6 min 23 s before, so the loaded machine, not the benches,
+moved the CI figures. With a spread of 105 to 145 minutes for the same runs,
+CI needs cheaper whole-circuit decks before the 20 MHz rows add their own.

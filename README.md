@@ -31,8 +31,12 @@ commit d05ae61 (`.ci/run`, signoff 1.6c, 2026-12-25): `SIGNOFF PASS` for
 915 s of wall time on 8 cores and 106.6 minutes of CPU in all. A later CI run
 on a clean clone of commit 1219906, which changed documents only, gave the
 same figures in 935 s and 105.0 minutes of CPU, and one on commit f8e58ed,
-which only drops an unused import, gave them in 1051 s and 119.3 minutes. The worst corner
-is given where a row runs at several; the corners are tt (1.8 V, 27 C), slow
+which only drops an unused import, gave them in 1051 s and 119.3 minutes. The
+CI run on a clean clone of commit afeb8ac, after the locked limits gained the
+four rows of the 20 MHz setting, gave the same figures in 1243 s and 144.6
+minutes of CPU, with `SIGNOFF OPEN` for `signoff/trng.toml` (those four rows
+not measured, as `signoff/pending` lists them) and `SIGNOFF PASS` for the
+other two. The worst corner is given where a row runs at several; the corners are tt (1.8 V, 27 C), slow
 (ss, 1.62 V, 0 C, resistors and MIM high) and fast (ff, 1.98 V, 70 C, resistors
 and MIM low). The whole-circuit benches run each corner at the trim code that
 the period search finds there (7 at tt, 3 at slow, 12 at fast). The datasheet
@@ -98,8 +102,9 @@ ring's output stage with its widths swapped, which moves the captured duty to
 41.69 % at ss, 0 C, 1.62 V with passives low and is caught by the model's
 hmin_d10 there (0.778 bit). The logic fault raises ALARM at the 25th equal bit
 instead of the 24th and is caught by ctrl_bench (176 failures). CI ends with
-`SIGNOFF PASS` for each configuration and prints `signoff/pending`, which
-lists what is still open. The runs at the crossings of the ranges that CI does
+`SIGNOFF OPEN` for `signoff/trng.toml`, because the 20 MHz setting is not
+built, and `SIGNOFF PASS` for the other two configurations, and prints
+`signoff/pending`, which lists what is still open. The runs at the crossings of the ranges that CI does
 not cover are in `doc/crossings.rst`.
 
 ![Ramp, threshold and CK_SLOW at typical](doc/core_waveforms.png)
@@ -209,8 +214,8 @@ bit is never delivered twice across a sleep.
 The period is T = (dV + s1 t_dU + s2 t_dL)(1/s1 + 1/s2) for the threshold swing
 dV at the crossing instants, the ramp slopes s1 and s2 and the delays t_dU and
 t_dL from each crossing to the ramp's next turning point. dV exceeds the DC
-swing I_S3 R2 (81.7 against 69.6 mV at tt, thresh and jitter benches on the
-extracted leaves), because the pump's steering moves the shared bias lines each
+swing I_S3 R2 (81.7 against 69.6 mV at tt in the thresh and jitter benches of
+the CI runs above, drawn leaves as extracted), because the pump's steering moves the shared bias lines each
 half period, so the period also moves with the supply. The reference current
 cancels from the period because I_S3 and the pump currents come from the same
 mirrors. R2 is trimmed in 16 steps from 0.70 to 1.38 of its nominal value.
