@@ -65,9 +65,13 @@ def pending_keys(path):
     return [line.split()[0] for line in path.read_text().splitlines() if line.strip()]
 
 
-def is_pending(config, row, keys):
-    """Whether a key NAME:spec:ROW, with * allowed, lists a row of a configuration."""
-    name = tomllib.loads((ROOT / config).read_text()).get("name", Path(config).stem)
+def config_name(config):
+    """A configuration's name, which defaults to its file's."""
+    return tomllib.loads((ROOT / config).read_text()).get("name", Path(config).stem)
+
+
+def is_pending(name, row, keys):
+    """Whether a key NAME:spec:ROW, with * allowed, lists a row of configuration NAME."""
     return any(fnmatch.fnmatchcase(f"{name}:spec:{row}", key) for key in keys)
 
 
@@ -131,6 +135,7 @@ def typical(entries):
 def table(config, values_path, caption, pending=PENDING):
     values = read_values(values_path)
     keys = pending_keys(pending)
+    listed = config_name(config)
     lines = [caption, "", ".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Limit", "     - Min", "     - Typ", "     - Max", "     - Unit",
              "     - Worst at", "     - Bench", "     - Source"]
@@ -139,7 +144,7 @@ def table(config, values_path, caption, pending=PENDING):
         name = row["name"]
         bench = row["figure"].split(".")[0]
         if name not in values:
-            if not is_pending(config, name, keys):
+            if not is_pending(listed, name, keys):
                 raise TableError(f"{values_path} has no value for row {name}")
             lines += [f"   * - {name}", f"     - {limit(row)}", "     - not measured", "     - -", "     - -",
                       f"     - {row.get('unit', '')}", "     - -", f"     - {bench}", "     - listed in signoff/pending"]
