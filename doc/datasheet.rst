@@ -101,12 +101,11 @@ swing dV at the crossing instants, the ramp slopes s1 and s2 and the delays
 t_dU and t_dL from each crossing to the ramp's next turning point. dV exceeds
 the DC swing I_S3 R2 (81.7 against 69.6 mV at tt in the thresh and jitter
 benches of the run that the Figures table names, drawn leaves as extracted),
-because the pump's steering moves the shared bias lines
-each half period, so the period also moves with the supply. I_S3 and the pump
-currents come from the same mirrors, so IREF cancels from the period. R2 is
-trimmed in 16 steps from 0.70 to 1.38 of its
-nominal value. At test, set TRIM to the code that gives a period nearest
-100 ns at 27 C and 1.8 V (code 7 at typical on the extracted core, 3 at slow
+because the pump's steering moves the shared bias lines each half period, so
+the period also moves with the supply. I_S3 and the pump currents come from
+the same mirrors, so IREF cancels from the period. R2 is trimmed in 16 steps
+from 0.70 to 1.38 of its nominal value. At test, set TRIM to the code that
+gives a period nearest 100 ns at 27 C and 1.8 V (code 7 at typical on the extracted core, 3 at slow
 and 12 at fast). At DEC = 10 the IP releases 1 Mb/s. The 20 MHz setting
 (10 Mb/s at D = 2) is not built yet, so the 10 MHz setting is the only rate
 range.

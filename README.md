@@ -36,7 +36,8 @@ CI run on a clean clone of commit afeb8ac, after the locked limits gained the
 four rows of the 20 MHz setting, gave the same figures in 1243 s and 144.6
 minutes of CPU, with `SIGNOFF OPEN` for `signoff/trng.toml` (those four rows
 not measured, as `signoff/pending` lists them) and `SIGNOFF PASS` for the
-other two. The worst corner is given where a row runs at several; the corners are tt (1.8 V, 27 C), slow
+other two. The worst corner is given where a row runs at several; the
+corners are tt (1.8 V, 27 C), slow
 (ss, 1.62 V, 0 C, resistors and MIM high) and fast (ff, 1.98 V, 70 C, resistors
 and MIM low). The whole-circuit benches run each corner at the trim code that
 the period search finds there (7 at tt, 3 at slow, 12 at fast). The datasheet
@@ -104,7 +105,8 @@ hmin_d10 there (0.778 bit). The logic fault raises ALARM at the 25th equal bit
 instead of the 24th and is caught by ctrl_bench (176 failures). CI ends with
 `SIGNOFF OPEN` for `signoff/trng.toml`, because the 20 MHz setting is not
 built, and `SIGNOFF PASS` for the other two configurations, and prints
-`signoff/pending`, which lists what is still open. The runs at the crossings of the ranges that CI does
+`signoff/pending`, which lists what is still open. The runs at the crossings
+of the ranges that CI does
 not cover are in `doc/crossings.rst`.
 
 ![Ramp, threshold and CK_SLOW at typical](doc/core_waveforms.png)
@@ -215,8 +217,9 @@ The period is T = (dV + s1 t_dU + s2 t_dL)(1/s1 + 1/s2) for the threshold swing
 dV at the crossing instants, the ramp slopes s1 and s2 and the delays t_dU and
 t_dL from each crossing to the ramp's next turning point. dV exceeds the DC
 swing I_S3 R2 (81.7 against 69.6 mV at tt in the thresh and jitter benches of
-the CI runs above, drawn leaves as extracted), because the pump's steering moves the shared bias lines each
-half period, so the period also moves with the supply. The reference current
+the afeb8ac run under Results, drawn leaves as extracted), because the pump's
+steering moves the shared bias lines each half period, so the period also
+moves with the supply. The reference current
 cancels from the period because I_S3 and the pump currents come from the same
 mirrors. R2 is trimmed in 16 steps from 0.70 to 1.38 of its nominal value.
 
