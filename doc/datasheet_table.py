@@ -132,13 +132,17 @@ def typical(entries):
     return statistics.median(samples) if samples else None
 
 
+def list_row(cells):
+    """One row of a list-table."""
+    return [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
+
+
 def table(config, values_path, caption, pending=PENDING):
     values = read_values(values_path)
     keys = pending_keys(pending)
     listed = config_name(config)
-    lines = [caption, "", ".. list-table::", "   :header-rows: 1", "",
-             "   * - Row", "     - Limit", "     - Min", "     - Typ", "     - Max", "     - Unit",
-             "     - Worst at", "     - Bench", "     - Source"]
+    lines = [caption, "", ".. list-table::", "   :header-rows: 1", ""]
+    lines += list_row(["Row", "Limit", "Min", "Typ", "Max", "Unit", "Worst at", "Bench", "Source"])
     seen = set()
     for row in rows_of(config):
         name = row["name"]
@@ -146,8 +150,8 @@ def table(config, values_path, caption, pending=PENDING):
         if name not in values:
             if not is_pending(listed, name, keys):
                 raise TableError(f"{values_path} has no value for row {name}")
-            lines += [f"   * - {name}", f"     - {limit(row)}", "     - not measured", "     - -", "     - -",
-                      f"     - {row.get('unit', '')}", "     - -", f"     - {bench}", "     - listed in signoff/pending"]
+            lines += list_row([name, limit(row), "not measured", "-", "-", row.get("unit", ""), "-", bench,
+                               "listed in signoff/pending"])
             continue
         seen.add(name)
         entries = values[name]
@@ -156,10 +160,8 @@ def table(config, values_path, caption, pending=PENDING):
             raise TableError(f"bench {bench} of row {name} has no source")
         typ = typical(entries)
         label = name + (" (stretch)" if row.get("stretch") else "")
-        lines += [f"   * - {label}", f"     - {limit(row)}", f"     - {number(min(numbers))}",
-                  f"     - {number(typ) if typ is not None else '-'}", f"     - {number(max(numbers))}",
-                  f"     - {row.get('unit', '')}", f"     - {worst(row, entries)[0]}", f"     - {bench}",
-                  f"     - {SOURCE[bench]}"]
+        lines += list_row([label, limit(row), number(min(numbers)), number(typ) if typ is not None else "-",
+                           number(max(numbers)), row.get("unit", ""), worst(row, entries)[0], bench, SOURCE[bench]])
     extra = set(values) - seen
     if extra:
         raise TableError(f"{values_path} has rows that {config} does not list: {sorted(extra)}")
